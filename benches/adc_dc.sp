@@ -1,0 +1,102 @@
+lastbit adc_dc: eight DC inputs at code centres, codes and error after mean removal
+
+.include ../spice/adc.spice
+.include ../spice/adc_analog.spice
+
+.param vcm=0.55 vref=0.25 vdd=1.2
+.param lsb={vref/256}
+
+* SUPPLIES AND REFERENCES
+vsupply supply 0 {vdd}
+rsupply supply vdd 10
+vground ground 0 0
+rground ground vss 1
+vrefsrc refsrc 0 {vref}
+rref refsrc vref 1k
+vcmsrc cmsrc 0 {vcm}
+rcm cmsrc vcm 10k
+
+* INPUT
+* Codes 16 50 85 127 128 171 205 240, each held from mid-way through the conversion before its own
+vinsrc insrc 0 pwl(0 {16.5*lsb}
++ 0.5m {16.5*lsb} 0.501m {50.5*lsb}
++ 1.5m {50.5*lsb} 1.501m {85.5*lsb}
++ 2.5m {85.5*lsb} 2.501m {127.5*lsb}
++ 3.5m {127.5*lsb} 3.501m {128.5*lsb}
++ 4.5m {128.5*lsb} 4.501m {171.5*lsb}
++ 5.5m {171.5*lsb} 5.501m {205.5*lsb}
++ 6.5m {205.5*lsb} 6.501m {240.5*lsb})
+rin insrc vin 1k
+
+* CLOCK AND RESET
+* The first rising edge (50 us) enters cycle 0 of the first conversion, so reset ends in the cycle before
+vclksrc clksrc 0 pulse(0 {vdd} 50u 20n 20n 49.98u 100u)
+rclk clksrc clk 100
+vrstsrc rstsrc 0 pwl(0 0 20u 0 20.02u {vdd})
+rrst rstsrc rst_n 100
+
+xdut vin vref vcm clk rst_n data7 data6 data5 data4 data3 data2 data1 data0 ready vdd vss adc
+
+* LOADS
+cdata7 data7 0 5f
+cdata6 data6 0 5f
+cdata5 data5 0 5f
+cdata4 data4 0 5f
+cdata3 data3 0 5f
+cdata2 data2 0 5f
+cdata1 data1 0 5f
+cdata0 data0 0 5f
+cready ready 0 5f
+
+.control
+save v(data7) v(data6) v(data5) v(data4) v(data3) v(data2) v(data1) v(data0) v(ready) v(vdd) v(xdut.track) v(xdut.xana.top) v(xdut.xana.ref)
+tran 1u 8.06m
+
+* codes, read in the middle of each cycle 9
+linearize
+let expected = vector(8)
+let expected[0] = 16
+let expected[1] = 50
+let expected[2] = 85
+let expected[3] = 127
+let expected[4] = 128
+let expected[5] = 171
+let expected[6] = 205
+let expected[7] = 240
+let code = vector(8) * 0
+let readyok = vector(8) * 0
+let step = time[1] - time[0]
+let conversion = 0
+while conversion lt 8
+  let at = floor((1m + conversion * 1m) / step + 0.5)
+  let half = v(vdd)[at] / 2
+  let code[conversion] = 128 * (v(data7)[at] gt half) + 64 * (v(data6)[at] gt half) + 32 * (v(data5)[at] gt half) + 16 * (v(data4)[at] gt half) + 8 * (v(data3)[at] gt half) + 4 * (v(data2)[at] gt half) + 2 * (v(data1)[at] gt half) + (v(data0)[at] gt half)
+  let readyok[conversion] = v(ready)[at] gt half
+  let conversion = conversion + 1
+end
+
+* no figure unless track reached 95 % of vdd and ready came every time
+let trackpeak = vecmax(v(xdut.track))
+let trackfull = trackpeak gt 0.95 * vecmax(v(vdd))
+let readycount = mean(readyok) * length(readyok)
+let conversion = 0
+while conversion lt 8
+  let value = code[conversion]
+  echo "code_$&conversion = $&value"
+  let conversion = conversion + 1
+end
+print trackpeak readycount
+let complete = trackfull * (readycount eq 8)
+if complete
+  let codes_wrong = mean(code ne expected) * length(code)
+  let error = code - expected
+  let error_lsb = vecmax(abs(error - mean(error)))
+  let last = floor(8.03m / step + 0.5)
+  let top_last_mv = 1000 * (v(xdut.xana.top)[last] - v(xdut.xana.ref)[last])
+  print codes_wrong error_lsb top_last_mv
+else
+  echo track or ready missing: no figure
+end
+.endc
+
+.end

@@ -1,0 +1,81 @@
+lastbit power: supply energy over two conversions at 1 kS/s, logic as kit cells
+
+.include ../spice/adc_gates.spice
+.include ../spice/adc_analog.spice
+
+.param vcm=0.55 vref=0.25 vdd=1.2
+.param lsb={vref/256}
+
+* SUPPLIES AND REFERENCES
+vsupply supply 0 {vdd}
+rsupply supply vdd 10
+vground vss 0 0
+vrefsrc refsrc 0 {vref}
+rref refsrc vref 1k
+vcmsrc cmsrc 0 {vcm}
+rcm cmsrc vcm 10k
+
+* INPUT: codes 85, 170 and 42
+vinsrc insrc 0 pwl(0 {85.5*lsb} 0.5m {85.5*lsb} 0.501m {170.5*lsb} 1.5m {170.5*lsb} 1.501m {42.5*lsb})
+rin insrc vin 1k
+
+* CLOCK AND RESET
+vclksrc clksrc 0 pulse(0 {vdd} 50u 20n 20n 49.98u 100u)
+rclk clksrc clk 100
+vrstsrc rstsrc 0 pwl(0 0 20u 0 20.02u {vdd})
+rrst rstsrc rst_n 100
+
+xdut vin vref vcm clk rst_n data7 data6 data5 data4 data3 data2 data1 data0 ready vdd vss adc_gates
+
+* LOADS
+cdata7 data7 0 5f
+cdata6 data6 0 5f
+cdata5 data5 0 5f
+cdata4 data4 0 5f
+cdata3 data3 0 5f
+cdata2 data2 0 5f
+cdata1 data1 0 5f
+cdata0 data0 0 5f
+cready ready 0 5f
+
+.control
+save v(data7) v(data6) v(data5) v(data4) v(data3) v(data2) v(data1) v(data0) v(vdd) v(supply) v(refsrc) v(cmsrc) i(vsupply) i(vrefsrc) i(vcmsrc) TAILPROBE
+tran 1u 3.06m
+
+* energy from every bench source over the last two conversions
+meas tran energy_vdd integ par('-v(supply) * i(vsupply)') from=1.05m to=3.05m
+meas tran energy_vref integ par('-v(refsrc) * i(vrefsrc)') from=1.05m to=3.05m
+meas tran energy_vcm integ par('-v(cmsrc) * i(vcmsrc)') from=1.05m to=3.05m
+meas tran tail_mean avg TAILCURRENT from=1.05m to=3.05m
+
+linearize
+let expected = vector(3)
+let expected[0] = 85
+let expected[1] = 170
+let expected[2] = 42
+let code = vector(3) * 0
+let step = time[1] - time[0]
+let conversion = 0
+while conversion lt 3
+  let at = floor((1m + conversion * 1m) / step + 0.5)
+  let half = v(vdd)[at] / 2
+  let code[conversion] = 128 * (v(data7)[at] gt half) + 64 * (v(data6)[at] gt half) + 32 * (v(data5)[at] gt half) + 16 * (v(data4)[at] gt half) + 8 * (v(data3)[at] gt half) + 4 * (v(data2)[at] gt half) + 2 * (v(data1)[at] gt half) + (v(data0)[at] gt half)
+  let conversion = conversion + 1
+end
+
+* no figure for wrong codes or a tail outside 75 nA +/- 20 %
+let codes_wrong = mean(code ne expected) * length(code)
+let tail_na = 1e9 * tail_mean
+print codes_wrong tail_na
+let valid = (codes_wrong eq 0) * (tail_na gt 60) * (tail_na lt 90)
+if valid
+  let power_nw = 1e9 * (energy_vdd + energy_vref + energy_vcm) / 2m
+  let vref_power_nw = 1e9 * energy_vref / 2m
+  let vcm_power_nw = 1e9 * energy_vcm / 2m
+  print vref_power_nw vcm_power_nw power_nw
+else
+  echo wrong codes or tail current: no power figure
+end
+.endc
+
+.end

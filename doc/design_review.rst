@@ -1,0 +1,69 @@
+Design review
+=============
+
+The plan was reviewed before any design work by reviewers who had only the specification and the plan. Each finding came with a failing case worked through step by step. Findings 1 to 9 were checked against the kit's model cards or the sign-off tool's documentation before the plan was changed. Findings 10 and 11 came from a second reading of the plan, with nothing simulated, and were taken into the design as they stand. No limit was eased. The table keeps the failing case, its severity, the fix and the test or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 26 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 1
+     - A pfet_01v8 input pair needs 0.85 V of VSG at tt and 0.92 V at ss, 0 C. At vcm = 0.50 V and vdd = 1.1 V its tail sits in triode and the pair carries picoamps, so every decision fails at ss.
+     - high
+     - nfet_01v8_lvt pair with an NMOS tail from vbn, vcm = 0.55 V, lvt PMOS in the bias mirror.
+     - comp_resolve at ss, which also prints the tail's drain-source voltage with the top plate at vcm - 0.12 V and vcm + 0.12 V.
+   * - 2
+     - Only the pair was in the offset budget. The latch carries the pair's current in weak inversion, so its mismatch refers to the input almost one to one. The published latch sizes give 50 mV at 3 sigma.
+     - high
+     - Pair and latch each get about 1.0 mV of sigma (pair about 60 um2 of nfet_01v8_lvt, latch devices about 25 um2). Top-plate parasitics budgeted at 250 fF, so at least 88 % of each step reaches the comparator at ff.
+     - comparator_offset (30 samples). The top-plate ratio printed by droop (top_ratio).
+   * - 3
+     - Two swapped bit lines could not move dnl if the model took its weights from the capdac alone, so that planted fault would go uncaught.
+     - high
+     - The model takes its weights through adc_analog, one dac input at a time, and the swap is planted between the dac pins and the bpswitch inputs.
+     - The planted fault with fails = "spec:dnl", which lands with the model (pending).
+   * - 4
+     - With the kit's latch-based gate, track enabled by state 0 pulses in cycle 1, after the MSB trial is set, and every code reads 128. A ring reset into state 0 skips the first sample, and code 16 reads 255.
+     - high
+     - track gated on clk with enable = state 9, strobe gated on the inverted clk with enable = states 1 to 8, reset into state 9 with data at 0, data loaded at the edge that enters cycle 9.
+     - adc_dc, whose first conversion after reset is code 16. The logic reset test (pending with the logic bench).
+   * - 5
+     - ngspice's dac_bridge defaults to 1.0 V and 1 ns edges. track at 1.0 V leaves the top-plate switch near threshold at ss, so adc_dc would pass or fail for the bench's sake.
+     - medium
+     - Every bridge drives out_high = vdd with thresholds at half of vdd and edges of a few ns.
+     - adc_dc prints no figure when track never reaches 95 % of vdd.
+   * - 6
+     - A droop bench that held the top plate at vcm - 0.25 V read 20 to 30 times the real leakage. The MSB trial never leaves vcm +/- 0.115 V, and only for one cycle.
+     - medium
+     - The bench samples vin = 0 and 250 mV, applies the cycle-1 pattern and holds it 1 ms, and prints the larger drift. The allowance is taken at ff with cap low (1.93 pF, 0.47 pA).
+     - top_plate_droop.
+   * - 7
+     - The power rows passed with a dead comparator or a bias stuck at zero.
+     - medium
+     - power_nw is printed only when the three codes are right and the comparator tail is within 20 % of 75 nA.
+     - power, and the planted bias start-up fault.
+   * - 8
+     - A droop row on the drawn array alone could not fail, because the kit's MIM model has no leakage.
+     - medium
+     - The array's own droop deck includes the tpswitch and comparator netlists.
+     - top_plate_droop in the array's own configuration, once the array is drawn (pending).
+   * - 9
+     - The CI estimate counted 16 full-ADC runs where the rows ask for 21.
+     - low
+     - Recounted. Each offset search is bounded to +/-12 mV in eleven strobes, and a sample at the bound gives no value.
+     - The CI time recorded in the README.
+   * - 10
+     - Only the top plate floated. At each strobe the pair's drains moved and put charge on the top plate through their overlap capacitance (10 fF moving 0.3 V is 3 fC, over 1 LSB), while the other input sat on the stiff vcm source. Charge that returns at latch reset does not undo a decision.
+     - high
+     - The comparator's other input floats on an equal capdac sampled from vcm by an equal tpswitch, so kickback, switch charge and leakage are common-mode. The pair's drains are precharged between strobes, so its current keeps flowing.
+     - dc_codes_typical. comp_offset and comp_resolve decide on held charge on both arrays.
+   * - 11
+     - If the model takes each bit weight by stepping that bit alone from vcm, bit 7 moves the top plate by about 110 mV. A 4 % change of the pair's gate capacitance over that swing reads as half an LSB of MSB error, which a real conversion, deciding near vcm, never sees.
+     - medium
+     - The weight characterisation samples vin at each bit's nominal weight and then applies the bit, so the top plate returns near vcm, and the weight comes from vin and the small residue.
+     - dnl and model_agreement, when the model lands (pending).

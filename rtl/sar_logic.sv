@@ -1,0 +1,78 @@
+// Conversion control of the lastbit SAR ADC.
+
+`timescale 1ns / 1ps
+
+module sar_logic (
+    input  logic       clk,
+    input  logic       rst_n,
+    input  logic       comp,    // 1 when the top plate is below vcm
+    output logic       sample,
+    output logic       track,
+    output logic       strobe,
+    output logic [7:0] dac,     // 1 = vref, 0 = vss
+    output logic [7:0] data,
+    output logic       ready
+);
+
+    logic [9:0] state;          // one-hot, bit k is cycle k
+    logic [7:0] sar;
+    logic       strobe_clock;
+    logic       deciding;
+
+    // STATE RING
+    // Reset lands in cycle 9 so that the first edge enters cycle 0 with track armed.
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n)
+            state <= 10'b10_0000_0000;
+        else
+            state <= {state[8:0], state[9]};
+
+    // SUCCESSIVE APPROXIMATION
+    // In cycle k (1 to 8) bit 8-k is on trial. The edge that leaves the cycle keeps or clears it and sets the next trial.
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n)
+            sar <= '0;
+        else if (state[9])
+            sar <= '0;
+        else if (state[0])
+            sar <= 8'b1000_0000;
+        else
+            for (int k = 1; k <= 8; k++)
+                if (state[k]) begin
+                    sar[8 - k] <= comp;
+                    if (k < 8)
+                        sar[7 - k] <= 1'b1;
+                end
+
+    // OUTPUT REGISTER
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) begin
+            data  <= '0;
+            ready <= 1'b0;
+        end else begin
+            if (state[8])
+                data <= {sar[7:1], comp};
+            ready <= state[8];
+        end
+
+    assign sample   = state[0];
+    assign dac      = sar;
+    assign deciding = |state[8:1];
+    // The strobe gate's latch is held open through reset, because it is otherwise unknown until the first high phase of clk.
+    assign strobe_clock = ~clk & rst_n;
+
+    // CLOCK GATES
+    // track and strobe must come from latch-based gates, because an AND with clk glitches where the state changes.
+    sky130_fd_sc_hd__dlclkp_1 track_gate (
+        .CLK  (clk),
+        .GATE (state[9]),
+        .GCLK (track)
+    );
+
+    sky130_fd_sc_hd__dlclkp_1 strobe_gate (
+        .CLK  (strobe_clock),
+        .GATE (deciding),
+        .GCLK (strobe)
+    );
+
+endmodule

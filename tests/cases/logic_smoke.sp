@@ -1,0 +1,52 @@
+logic smoke run: sar_logic through d_cosim around the stand-in of adc_analog
+
+.include $ROOT/build/logic/smoke/adc.spice
+.include $ROOT/tests/cases/adc_analog_standin.spice
+
+.param vdd=1.2 vref=0.25 vcm=0.55
+.param lsb={vref/256}
+
+* SUPPLIES
+vsupply vdd 0 {vdd}
+vground vss 0 0
+vrefsrc vref 0 {vref}
+vcmsrc vcm 0 {vcm}
+
+* INPUT
+* Codes 16 127 128 240, each set in cycle 9 of the conversion before
+vinsrc insrc 0 pwl(0 {16.5*lsb} 1.0m {16.5*lsb} 1.001m {127.5*lsb} 2.0m {127.5*lsb} 2.001m {128.5*lsb}
++ 3.0m {128.5*lsb} 3.001m {240.5*lsb})
+rin insrc vin 1k
+
+* CLOCK AND RESET
+vclksrc clksrc 0 pulse(0 {vdd} 50u 20n 20n 49.98u 100u)
+rclk clksrc clk 100
+vrstsrc rstsrc 0 pwl(0 0 20u 0 20.02u {vdd})
+rrst rstsrc rst_n 100
+
+xdut vin vref vcm clk rst_n data7 data6 data5 data4 data3 data2 data1 data0 ready vdd vss adc
+
+* LOADS
+cdata7 data7 0 5f
+cdata6 data6 0 5f
+cdata5 data5 0 5f
+cdata4 data4 0 5f
+cdata3 data3 0 5f
+cdata2 data2 0 5f
+cdata1 data1 0 5f
+cdata0 data0 0 5f
+cready ready 0 5f
+
+.control
+let stop_time = 4.15m
+let conversions = 4
+let expected = vector(4)
+let expected[0] = 16
+let expected[1] = 127
+let expected[2] = 128
+let expected[3] = 240
+.endc
+
+.include $ROOT/tests/cases/logic_smoke_checks.inc
+
+.end
