@@ -47,7 +47,8 @@ tran 0.1u 1m
 meas tran vdd_level find v(vdd) at=5u
 let half = vdd_level / 2
 
-* FRAME 0 PRESETS OUT HIGH, FRAME 1 (+0.49 mV) MUST PULL IT LOW, FRAME 2 (-0.49 mV) HIGH AGAIN
+* DECISIONS AT +/-0.49 MV
+* frame 0 presets out high, frame 1 (+0.49 mV) must pull it low and frame 2 (-0.49 mV) high again
 meas tran out_before1 find v(out) at=309u
 meas tran out_after1 find v(out) at=359u
 meas tran out_before2 find v(out) at=509u
@@ -104,7 +105,7 @@ let tail_vds_low_mv = tail_low * 1e3
 let tail_vds_high_mv = tail_high * 1e3
 print comp_current_na tail_vds_low_mv tail_vds_high_mv
 
-* the decisions at the ends of the swing must also be right
+* DECISIONS AT THE ENDS OF THE SWING
 meas tran out_after3 find v(out) at=759u
 meas tran out_after4 find v(out) at=959u
 let swing_wrong = (out_after3 lt half) + (out_after4 gt half)

@@ -40,12 +40,14 @@ save v(xlow.top) v(xlow.ref) v(xhigh.top) v(xhigh.ref) v(vref)
 tran 1u 1.25m
 
 * differential drift over 1 ms, both read with the latch in reset
-meas tran low_before find v(xlow.top,xlow.ref) at=90u
-meas tran low_start find v(xlow.top,xlow.ref) at=240u
-meas tran low_end find v(xlow.top,xlow.ref) at=1.24m
-meas tran high_before find v(xhigh.top,xhigh.ref) at=90u
-meas tran high_start find v(xhigh.top,xhigh.ref) at=240u
-meas tran high_end find v(xhigh.top,xhigh.ref) at=1.24m
+let diff_low = v(xlow.top) - v(xlow.ref)
+let diff_high = v(xhigh.top) - v(xhigh.ref)
+meas tran low_before find diff_low at=90u
+meas tran low_start find diff_low at=240u
+meas tran low_end find diff_low at=1.24m
+meas tran high_before find diff_high at=90u
+meas tran high_start find diff_high at=240u
+meas tran high_end find diff_high at=1.24m
 
 meas tran vref_held find v(vref) at=90u
 

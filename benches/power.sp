@@ -6,6 +6,10 @@ lastbit power: supply energy over two conversions at 1 kS/s, logic as kit cells
 .param vcm=0.55 vref=0.25 vdd=1.2
 .param lsb={vref/256}
 
+* The kit cells' inner nodes hold less charge than the default chgtol, so without this a clock edge can be
+* taken in one step of several ns and the state ring loses its bit.
+.option chgtol=1e-15
+
 * SUPPLIES AND REFERENCES
 vsupply supply 0 {vdd}
 rsupply supply vdd 10
@@ -39,14 +43,24 @@ cdata0 data0 0 5f
 cready ready 0 5f
 
 .control
-save v(data7) v(data6) v(data5) v(data4) v(data3) v(data2) v(data1) v(data0) v(vdd) v(supply) v(refsrc) v(cmsrc) i(vsupply) i(vrefsrc) i(vcmsrc) TAILPROBE
+save v(data7) v(data6) v(data5) v(data4) v(data3) v(data2) v(data1) v(data0) v(vdd) v(supply) v(refsrc) v(cmsrc) i(vsupply) i(vrefsrc) i(vcmsrc) @m.xdut.xana.xcmp.xmtail1.msky130_fd_pr__nfet_01v8[id] @m.xdut.xana.xcmp.xmtail2.msky130_fd_pr__nfet_01v8[id] @m.xdut.xana.xcmp.xmtail3.msky130_fd_pr__nfet_01v8[id]
 tran 1u 3.06m
 
 * energy from every bench source over the last two conversions
-meas tran energy_vdd integ par('-v(supply) * i(vsupply)') from=1.05m to=3.05m
-meas tran energy_vref integ par('-v(refsrc) * i(vrefsrc)') from=1.05m to=3.05m
-meas tran energy_vcm integ par('-v(cmsrc) * i(vcmsrc)') from=1.05m to=3.05m
-meas tran tail_mean avg TAILCURRENT from=1.05m to=3.05m
+let power_vdd = -v(supply) * i(vsupply)
+let power_vref = -v(refsrc) * i(vrefsrc)
+let power_vcm = -v(cmsrc) * i(vcmsrc)
+meas tran energy_vdd integ power_vdd from=1.05m to=3.05m
+meas tran energy_vref integ power_vref from=1.05m to=3.05m
+meas tran energy_vcm integ power_vcm from=1.05m to=3.05m
+* tail current while the comparator is in reset, in the low half of cycle 9
+meas tran tail1 avg @m.xdut.xana.xcmp.xmtail1.msky130_fd_pr__nfet_01v8[id] from=1.96m to=1.99m
+meas tran tail2 avg @m.xdut.xana.xcmp.xmtail2.msky130_fd_pr__nfet_01v8[id] from=1.96m to=1.99m
+meas tran tail3 avg @m.xdut.xana.xcmp.xmtail3.msky130_fd_pr__nfet_01v8[id] from=1.96m to=1.99m
+let tail_na = 1e9 * (tail1 + tail2 + tail3)
+let total_nw = 1e9 * (energy_vdd + energy_vref + energy_vcm) / 2m
+let vref_nw = 1e9 * energy_vref / 2m
+let vcm_nw = 1e9 * energy_vcm / 2m
 
 linearize
 let expected = vector(3)
@@ -63,15 +77,22 @@ while conversion lt 3
   let conversion = conversion + 1
 end
 
+let conversion = 0
+while conversion lt 3
+  let value = code[conversion]
+  echo "code_$&conversion = $&value"
+  let conversion = conversion + 1
+end
+
 * no figure for wrong codes or a tail outside 75 nA +/- 20 %
 let codes_wrong = mean(code ne expected) * length(code)
-let tail_na = 1e9 * tail_mean
+let tail_na = tran1.tail_na
 print codes_wrong tail_na
 let valid = (codes_wrong eq 0) * (tail_na gt 60) * (tail_na lt 90)
 if valid
-  let power_nw = 1e9 * (energy_vdd + energy_vref + energy_vcm) / 2m
-  let vref_power_nw = 1e9 * energy_vref / 2m
-  let vcm_power_nw = 1e9 * energy_vcm / 2m
+  let vref_power_nw = tran1.vref_nw
+  let vcm_power_nw = tran1.vcm_nw
+  let power_nw = tran1.total_nw
   print vref_power_nw vcm_power_nw power_nw
 else
   echo wrong codes or tail current: no power figure

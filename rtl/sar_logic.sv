@@ -14,22 +14,32 @@ module sar_logic (
     output logic       ready
 );
 
+    logic       clock;          // clk after its buffer
     logic [9:0] state;          // one-hot, bit k is cycle k
     logic [7:0] sar;
     logic       strobe_clock;
     logic       deciding;
 
+    // CLOCK BUFFER
+    // A kit buffer gives every flop one sharp edge, as a clock tree would. Without it the ring lost its bit in
+    // transistor runs with the 20 ns edges of the bench clock.
+    sky130_fd_sc_hd__clkbuf_2 clock_buffer (
+        .A (clk),
+        .X (clock)
+    );
+
     // STATE RING
     // Reset lands in cycle 9 so that the first edge enters cycle 0 with track armed.
-    always_ff @(posedge clk or negedge rst_n)
+    // Cycle 0 starts only when cycles 0 to 8 are all idle, so a lost or doubled bit clears within one conversion.
+    always_ff @(posedge clock or negedge rst_n)
         if (!rst_n)
             state <= 10'b10_0000_0000;
         else
-            state <= {state[8:0], state[9]};
+            state <= {state[8:0], ~|state[8:0]};
 
     // SUCCESSIVE APPROXIMATION
     // In cycle k (1 to 8) bit 8-k is on trial. The edge that leaves the cycle keeps or clears it and sets the next trial.
-    always_ff @(posedge clk or negedge rst_n)
+    always_ff @(posedge clock or negedge rst_n)
         if (!rst_n)
             sar <= '0;
         else if (state[9])
@@ -45,7 +55,7 @@ module sar_logic (
                 end
 
     // OUTPUT REGISTER
-    always_ff @(posedge clk or negedge rst_n)
+    always_ff @(posedge clock or negedge rst_n)
         if (!rst_n) begin
             data  <= '0;
             ready <= 1'b0;
@@ -55,16 +65,17 @@ module sar_logic (
             ready <= state[8];
         end
 
-    assign sample   = state[0];
-    assign dac      = sar;
-    assign deciding = |state[8:1];
-    // The strobe gate's latch is held open through reset, because it is otherwise unknown until the first high phase of clk.
-    assign strobe_clock = ~clk & rst_n;
+    assign sample = state[0];
+    assign dac    = sar;
 
     // CLOCK GATES
     // track and strobe must come from latch-based gates, because an AND with clk glitches where the state changes.
+    // The strobe latch is held open through reset, since it would otherwise stay unknown until the first high phase.
+    assign deciding     = |state[8:1];
+    assign strobe_clock = ~clock & rst_n;
+
     sky130_fd_sc_hd__dlclkp_1 track_gate (
-        .CLK  (clk),
+        .CLK  (clock),
         .GATE (state[9]),
         .GCLK (track)
     );

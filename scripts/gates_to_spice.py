@@ -41,7 +41,7 @@ def clean(name):
 
 
 def bit_names(name, wire):
-    # Yosys lists bits LSB first; upto reverses the index order of the declaration.
+    # Yosys lists bits LSB first, and upto reverses the declared index order.
     bits = wire["bits"]
     width = len(bits)
     if width == 1:

@@ -27,13 +27,23 @@ C {lab_pin.sym} 420 570 0 0 {name=l5 lab=d2}
 C {lab_pin.sym} 380 600 0 0 {name=l6 lab=inn}
 C {lab_pin.sym} 420 630 0 0 {name=l7 lab=t}
 C {lab_pin.sym} 420 600 0 0 {name=l8 lab=vss}
-T {pair: 60 um2 of lvt for 0.7 mV sigma each, and 0.39 V of VGS at ss, 0 C leaves the tail its headroom} -60 660 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 800 0 0 {name=Mtail[2:0] L=4 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 220 770 0 0 {name=l9 lab=t}
-C {lab_pin.sym} 180 800 0 0 {name=l10 lab=vbn}
-C {lab_pin.sym} 220 830 0 0 {name=l11 lab=vss}
-C {lab_pin.sym} 220 800 0 0 {name=l12 lab=vss}
-T {tail: three copies of the bias diode for 75 nA, each its own instance so each draws its own mismatch} 140 860 0 0 0.2 0.2 {}
+T {pair: 60 um2 of lvt for 0.7 mV sigma each. At ss, 1.1 V, 0 C its 0.40 V of VGS leaves the tail 0.15 V.} -60 660 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 800 0 0 {name=Mtail1 L=4 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 220 770 0 0 {name=lt1d lab=t}
+C {lab_pin.sym} 180 800 0 0 {name=lt1g lab=vbn}
+C {lab_pin.sym} 220 830 0 0 {name=lt1s lab=vss}
+C {lab_pin.sym} 220 800 0 0 {name=lt1b lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 320 800 0 0 {name=Mtail2 L=4 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 340 770 0 0 {name=lt2d lab=t}
+C {lab_pin.sym} 300 800 0 0 {name=lt2g lab=vbn}
+C {lab_pin.sym} 340 830 0 0 {name=lt2s lab=vss}
+C {lab_pin.sym} 340 800 0 0 {name=lt2b lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 440 800 0 0 {name=Mtail3 L=4 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 460 770 0 0 {name=lt3d lab=t}
+C {lab_pin.sym} 420 800 0 0 {name=lt3g lab=vbn}
+C {lab_pin.sym} 460 830 0 0 {name=lt3s lab=vss}
+C {lab_pin.sym} 460 800 0 0 {name=lt3b lab=vss}
+T {tail: three copies of the bias diode for 75 nA, separate instances so each draws its own mismatch and the power bench can read their currents} 140 860 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 200 0 0 {name=M3 L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 170 0 0 {name=l13 lab=vdd}
 C {lab_pin.sym} -20 200 0 0 {name=l14 lab=strobe}
@@ -55,7 +65,7 @@ C {lab_pin.sym} 420 370 0 0 {name=l25 lab=s2}
 C {lab_pin.sym} 380 400 0 0 {name=l26 lab=strobe}
 C {lab_pin.sym} 420 430 0 0 {name=l27 lab=d2}
 C {lab_pin.sym} 420 400 0 0 {name=l28 lab=vss}
-T {transfer gates: fully on while strobe is high, so their mismatch only moves a few aC of injected charge} -60 450 0 0 0.2 0.2 {}
+T {transfer gates: fully on while strobe is high, so their mismatch only moves some tens of aC of injected charge} -60 450 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 800 0 0 0 {name=M9 L=5 W=5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 -30 0 0 {name=l29 lab=vdd}
 C {lab_pin.sym} 780 0 0 0 {name=l30 lab=x2}
@@ -66,7 +76,7 @@ C {lab_pin.sym} 1220 -30 0 0 {name=l33 lab=vdd}
 C {lab_pin.sym} 1180 0 0 0 {name=l34 lab=x1}
 C {lab_pin.sym} 1220 30 0 0 {name=l35 lab=x2}
 C {lab_pin.sym} 1220 0 0 0 {name=l36 lab=vdd}
-T {p flip-flop: 25 um2, since the latch carries the pair's current in weak inversion and its mismatch refers to the input almost one to one} 760 50 0 0 0.2 0.2 {}
+T {p flip-flop: 25 um2. The pair's current is integrated on x1 and x2 before the latch regenerates, so 1 mV here moves the trip point by only 0.02 mV (0.06 mV for the n flip-flop). The area is kept for the x-node capacitance, which sets that integration time and so the noise bandwidth.} 760 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 200 0 0 {name=M7 L=5 W=5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 170 0 0 {name=l37 lab=x1}
 C {lab_pin.sym} 780 200 0 0 {name=l38 lab=x2}
@@ -77,7 +87,7 @@ C {lab_pin.sym} 1220 170 0 0 {name=l41 lab=x2}
 C {lab_pin.sym} 1180 200 0 0 {name=l42 lab=x1}
 C {lab_pin.sym} 1220 230 0 0 {name=l43 lab=s2}
 C {lab_pin.sym} 1220 200 0 0 {name=l44 lab=vss}
-T {n flip-flop: 25 um2 for 0.7 mV sigma each, the same reason} 760 250 0 0 0.2 0.2 {}
+T {n flip-flop: 25 um2, for the same reason} 760 250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 600 0 0 0 {name=M11 L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 -30 0 0 {name=l45 lab=vdd}
 C {lab_pin.sym} 580 0 0 0 {name=l46 lab=strobe}
@@ -88,7 +98,7 @@ C {lab_pin.sym} 1420 -30 0 0 {name=l49 lab=vdd}
 C {lab_pin.sym} 1380 0 0 0 {name=l50 lab=strobe}
 C {lab_pin.sym} 1420 30 0 0 {name=l51 lab=x2}
 C {lab_pin.sym} 1420 0 0 0 {name=l52 lab=vdd}
-T {precharge: small, restores x1 and x2 within a microsecond of the 50 us reset} 560 -70 0 0 0.2 0.2 {}
+T {precharge: small, restores x1 and x2 well within the 50 us reset} 560 -70 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1800 0 0 0 {name=M13 L=2 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1820 -30 0 0 {name=l53 lab=vdd}
 C {lab_pin.sym} 1780 0 0 0 {name=l54 lab=x1}
@@ -109,8 +119,8 @@ C {lab_pin.sym} 2120 170 0 0 {name=l65 lab=y2}
 C {lab_pin.sym} 2080 200 0 0 {name=l66 lab=x2}
 C {lab_pin.sym} 2120 230 0 0 {name=l67 lab=vss}
 C {lab_pin.sym} 2120 200 0 0 {name=l68 lab=vss}
-T {buffers: x1 and x2 see two equal inverter inputs whatever out holds. An SR latch on x1 and x2 loads them unequally with its state and gives hysteresis.} 1760 260 0 0 0.2 0.2 {}
-T {Long L and a high-threshold PMOS put the trip point well under the 0.53 V that the losing side dips to.} 1760 280 0 0 0.2 0.2 {}
+T {buffers: x1 and x2 see two equal inverter inputs whatever out holds. NAND gates on x1 and x2 load them unequally with their state, which moved the trip point by 1.35 mV towards the last decision.} 1760 260 0 0 0.2 0.2 {}
+T {Long L and the slow PMOS put the trip point at 0.39 to 0.47 V, under the 0.53 V that the losing side dips to. A glitch on both would still leave the NOR latch in the winner's state.} 1760 280 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1800 500 0 0 {name=M17 L=2 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1820 470 0 0 {name=l69 lab=vdd}
 C {lab_pin.sym} 1780 500 0 0 {name=l70 lab=y2}

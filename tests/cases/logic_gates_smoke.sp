@@ -8,6 +8,10 @@ logic gates smoke run: synthesised sar_logic as kit cells around the stand-in of
 .param vdd=1.2 vref=0.25 vcm=0.55
 .param lsb={vref/256}
 
+* The kit cells' inner nodes hold less charge than the default chgtol, so the step control ignores them and
+* can take a clock edge in one step of several ns, which loses the ring's bit. reltol is the project's own.
+.option reltol=1e-4 chgtol=1e-15
+
 * SUPPLIES
 vsupply vdd 0 {vdd}
 vground vss 0 0
