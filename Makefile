@@ -24,7 +24,7 @@ adc: all
 	signoff sim signoff/lastbit.toml adc_dc --corner tt
 
 # TESTS
-test: all
+test: all logic-test
 	$(PYTHON) -m pytest -q tests
 
 signoff: all

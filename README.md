@@ -18,7 +18,28 @@ The comparator's second input floats on a second capdac, sampled from vcm by a s
 
 Every figure below is from the schematic (xschem netlists with estimated wire loads), run by `signoff run signoff/lastbit.toml` in the CI run recorded under "CI". Nothing is extracted yet, and nothing comes from the model yet.
 
-RESULTS_TABLE
+| Row (the specification's limit) | Result | Worst case | From |
+|---|---|---|---|
+| Codes wrong at eight code centres, typical (0) | 0 (16, 50, 85, 127, 128, 171, 205, 240 all exact) | tt | schematic |
+| Largest error after mean removal, every corner (2 LSB) | 0 LSB | tt, ss, ff | schematic |
+| The same under mismatch, 5 seeds at each corner (2 LSB) | 0.875 LSB | ss, seed 1 | schematic (the array is not drawn yet) |
+| Comparator resolves +/-0.49 mV (40 us) | 6.3 us | ss (3.4 us at ff) | schematic |
+| Comparator offset at 3 sigma, 30 seeds (6 mV) | -3.3 mV and +2.9 mV | tt | schematic |
+| Top-plate droop over one conversion, ff, 70 C (0.25 LSB) | 0.15 LSB | ff | schematic (the array is not drawn yet) |
+| Bias within 5 % after a 100 us supply ramp (2 ms) | 0.090 ms | ss | schematic |
+| Total power, typical, 1 kS/s (500 nW, stretch 250 nW) | open, no figure (see below) | tt | schematic |
+| DNL, INL, model agreement, logic bench and flow | not built | | |
+
+The power bench prints a figure only when its three codes are right and the comparator tail is within 20 % of 75 nA. With the logic as kit cells, ngspice's state ring picked up or lost a bit at a clock edge in the second or third conversion of every run so far, so the row is open and listed in `signoff/pending`. In those runs the supply drew 125 to 129 nW over the last two conversions, with the tail at 75.0 nA (manual `signoff sim` runs, not a signed-off figure).
+
+Other figures of the same run:
+
+| Figure | Value |
+|---|---|
+| Comparator tail drain-source voltage at ss, 1.1 V, 0 C, top plate at vcm -/+ 0.12 V | 147 mV / 247 mV |
+| Share of each DAC step that reaches the comparator (top_ratio, ff) | 0.88 |
+| Bias tail replica current, tt / ss / ff | 75 / 60 / 100 nA |
+
 
 ## Changes from the published design
 
@@ -71,4 +92,4 @@ RESULTS_TABLE
 
 ## CI
 
-CI_SECTION
+The CI run time and the run behind every figure are recorded here after each run of `.ci/run`.

@@ -33,3 +33,11 @@ The droop bench first read 0.256 LSB at ff against the 0.25 LSB limit. With the 
 - With strobes the drift doubled, and most of that was not the circuit. At each strobe the kickback moves both held inputs by 19 to 38 mV and back, and ngspice's default reltol of 1e-3 left about 20 uV of false charge on the floating input each time. With reltol = 1e-5 and a tight chgtol the strobed bench reads 0.114 LSB, close to the 0.118 LSB without strobes. The kit's models carry no gate tunnelling (igcmod = 0), so no real charge reaches the inputs through the pair.
 
 Fix: every bench runs at reltol = 1e-4 (set once in the sign-off configuration), which gives 0.146 LSB in this bench for 1.6 times the run time. The pfet's leakage is left as it is for now, because the row is met.
+
+## State ring at gate level in ngspice
+
+With the logic as kit cells (adc_gates), the first power runs read every code as 0. The one-hot ring lost its bit at the first clock edge. The kit cells' inner nodes hold less charge than ngspice's default chgtol, so the step control ignored them and took the clock edge in one step of several ns. Every flip-flop then saw its neighbour's new output as if there were no clock-to-output delay.
+
+Fix: the power deck sets chgtol = 1e-15 (the other decks have no kit cells and keep the default). A clock buffer (sky130_fd_sc_hd__clkbuf_2) at the clock pin sharpens the edge that every flip-flop shares.
+
+With both, the first two conversions of the power bench were right, but in the third the ring carried two bits from cycle 0 on (state 1 and state 2 high together), and code 42 read 64. Every flip-flop of the ring hangs on the one buffered clock net, so we expect a step-control effect like the first one rather than a hold fault of the cells, but that is not shown yet. The power row stays open until the bench gives three right codes.
