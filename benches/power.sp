@@ -6,9 +6,9 @@ lastbit power: supply energy over two conversions at 1 kS/s, logic as kit cells
 .param vcm=0.55 vref=0.25 vdd=1.2
 .param lsb={vref/256}
 
-* The kit cells' inner nodes hold less charge than the default chgtol, so without this a clock edge can be
-* taken in one step of several ns and the state ring loses its bit.
-.option chgtol=1e-15
+* The kit cells' inner nodes hold less charge than the default chgtol, and the default trtol lets a step run
+* across a clock edge. Without both a flip-flop output can flip at a breakpoint and the state ring loses its bit.
+.option chgtol=1e-15 trtol=1
 
 * SUPPLIES AND REFERENCES
 vsupply supply 0 {vdd}

@@ -21,8 +21,7 @@ module sar_logic (
     logic       deciding;
 
     // CLOCK BUFFER
-    // A kit buffer gives every flop one sharp edge, as a clock tree would. Without it the ring lost its bit in
-    // transistor runs with the 20 ns edges of the bench clock.
+    // A kit buffer gives every flop one sharp edge, as a clock tree would, because the pin may see edges of tens of ns.
     sky130_fd_sc_hd__clkbuf_2 clock_buffer (
         .A (clk),
         .X (clock)

@@ -38,6 +38,10 @@ Fix: every bench runs at reltol = 1e-4 (set once in the sign-off configuration),
 
 With the logic as kit cells (adc_gates), the first power runs read every code as 0. The one-hot ring lost its bit at the first clock edge. The kit cells' inner nodes hold less charge than ngspice's default chgtol, so the step control ignored them and took the clock edge in one step of several ns. Every flip-flop then saw its neighbour's new output as if there were no clock-to-output delay.
 
-Fix: the power deck sets chgtol = 1e-15 (the other decks have no kit cells and keep the default). A clock buffer (sky130_fd_sc_hd__clkbuf_2) at the clock pin sharpens the edge that every flip-flop shares.
+Fix, in three parts:
 
-With both, the first two conversions of the power bench were right, but in the third the ring carried two bits from cycle 0 on (state 1 and state 2 high together), and code 42 read 64. Every flip-flop of the ring hangs on the one buffered clock net, so we expect a step-control effect like the first one rather than a hold fault of the cells, but that is not shown yet. The power row stays open until the bench gives three right codes.
+- The power deck sets chgtol = 1e-15 and trtol = 1 (the other decks have no kit cells and keep the defaults). With chgtol alone, or with the gear method, the ring still picked up or lost a bit at a clock breakpoint in the second or third conversion, with no clock edge at the flip-flop. With both options the three codes came out right, for about 13 minutes of run time at tt.
+- A clock buffer (sky130_fd_sc_hd__clkbuf_2) at the clock pin gives every flip-flop one sharp edge, as a clock tree would.
+- The ring corrects itself. Cycle 0 is entered only when cycles 0 to 8 are all idle, so a lost or doubled state bit clears within one conversion.
+
+Under d_cosim a second problem showed. Icarus sets every input to 0 before time zero, so an rst_n held low from the start never made a falling edge and every output stayed unknown. The d_cosim top (syn/sar_logic_cosim.sv) delays rst_n by 1 ns, which gives the reset its edge.
