@@ -16,7 +16,7 @@ The comparator's second input floats on a second capdac, sampled from vcm by a s
 
 ## Results
 
-Every figure below is from the schematic (xschem netlists with estimated wire loads), run by `signoff run signoff/lastbit.toml` in the CI run recorded under "CI". Nothing is extracted yet, and nothing comes from the model yet.
+Every figure below is from the schematic (xschem netlists with estimated wire loads), run by `signoff run signoff/lastbit.toml` within `.ci/run` in a clean clone (the run recorded under "CI"). Nothing is extracted yet, and nothing comes from the model yet. The verdict of that run is SIGNOFF OPEN, because the model and logic rows listed in `signoff/pending` have no bench yet.
 
 | Row (the specification's limit) | Result | Worst case | From |
 |---|---|---|---|
@@ -27,10 +27,10 @@ Every figure below is from the schematic (xschem netlists with estimated wire lo
 | Comparator offset at 3 sigma, 30 seeds (6 mV) | -3.3 mV and +2.9 mV | tt | schematic |
 | Top-plate droop over one conversion, ff, 70 C (0.25 LSB) | 0.15 LSB | ff | schematic (the array is not drawn yet) |
 | Bias within 5 % after a 100 us supply ramp (2 ms) | 0.090 ms | ss | schematic |
-| Total power, typical, 1 kS/s (500 nW, stretch 250 nW) | open, no figure (see below) | tt | schematic |
+| Total power, typical, 1 kS/s, logic as kit cells (500 nW, stretch 250 nW) | 127 nW (vdd, vref and vcm together), all three codes right, tail 75.0 nA | tt | schematic |
 | DNL, INL, model agreement, logic bench and flow | not built | | |
 
-The power bench prints a figure only when its three codes are right and the comparator tail is within 20 % of 75 nA. With the logic as kit cells, ngspice's state ring picked up or lost a bit at a clock edge in the second or third conversion of every run so far, so the row is open and listed in `signoff/pending`. In those runs the supply drew 125 to 129 nW over the last two conversions, with the tail at 75.0 nA (manual `signoff sim` runs, not a signed-off figure).
+The power bench prints a figure only when its three codes are right and the comparator tail is within 20 % of 75 nA. Of the 127 nW, the vref source delivers 0.14 nW and vcm 0.03 nW.
 
 Other figures of the same run:
 
@@ -92,4 +92,14 @@ Other figures of the same run:
 
 ## CI
 
-The CI run time and the run behind every figure are recorded here after each run of `.ci/run`.
+The figures above come from one run of `.ci/run` in a clean clone with an empty HOME, on an 8-core machine (2026-12-24). It took 19 min 57 s and ended SIGNOFF OPEN with exit code 0. The planted bias start-up fault (the start-up's kick device drains into the mirror gate line) turned bias_startup from met to failed.
+
+| Part of the run | Time |
+|---|---|
+| Build and pytest | under 1 min |
+| One full-ADC run of adc_dc (8.06 ms, d_cosim), ss | 109 s |
+| One full-ADC run of adc_dc, tt | 99 s |
+| power (3.06 ms with the logic as kit cells, chgtol 1e-15, trtol 1), tt | 913 s |
+| All benches (18 adc_dc runs, 30 offset searches, power and the rest, 8 at a time) | 20 min |
+
+The power bench is the long pole. ngspice needs chgtol and trtol set tight for the kit cells, and the run then takes 13 to 15 minutes.

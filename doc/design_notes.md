@@ -40,7 +40,7 @@ With the logic as kit cells (adc_gates), the first power runs read every code as
 
 Fix, in three parts:
 
-- The power deck sets chgtol = 1e-15 and trtol = 1 (the other decks have no kit cells and keep the defaults). With chgtol alone, or with the gear method, the ring still picked up or lost a bit at a clock breakpoint in the second or third conversion, with no clock edge at the flip-flop. With both options the three codes came out right, for about 13 minutes of run time at tt.
+- The power deck sets chgtol = 1e-15 and trtol = 1 (the other decks have no kit cells and keep the defaults). With chgtol alone, or with the gear method, the ring still picked up or lost a bit at a clock breakpoint in the second or third conversion, with no clock edge at the flip-flop. With both options the three codes came out right and the power row was met (127 nW at tt), for 13 to 15 minutes of run time.
 - A clock buffer (sky130_fd_sc_hd__clkbuf_2) at the clock pin gives every flip-flop one sharp edge, as a clock tree would.
 - The ring corrects itself. Cycle 0 is entered only when cycles 0 to 8 are all idle, so a lost or doubled state bit clears within one conversion.
 
