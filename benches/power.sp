@@ -53,7 +53,7 @@ let power_vcm = -v(cmsrc) * i(vcmsrc)
 meas tran energy_vdd integ power_vdd from=1.05m to=3.05m
 meas tran energy_vref integ power_vref from=1.05m to=3.05m
 meas tran energy_vcm integ power_vcm from=1.05m to=3.05m
-* tail current while the comparator is in reset, in the low half of cycle 9
+* tail current while the comparator is in reset, in the high half of cycle 9 (strobe low)
 meas tran tail1 avg @m.xdut.xana.xcmp.xmtail1.msky130_fd_pr__nfet_01v8[id] from=1.96m to=1.99m
 meas tran tail2 avg @m.xdut.xana.xcmp.xmtail2.msky130_fd_pr__nfet_01v8[id] from=1.96m to=1.99m
 meas tran tail3 avg @m.xdut.xana.xcmp.xmtail3.msky130_fd_pr__nfet_01v8[id] from=1.96m to=1.99m
