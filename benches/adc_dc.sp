@@ -52,7 +52,7 @@ cready ready 0 5f
 save v(data7) v(data6) v(data5) v(data4) v(data3) v(data2) v(data1) v(data0) v(ready) v(vdd) v(xdut.track) v(xdut.xana.top) v(xdut.xana.ref)
 tran 1u 8.06m
 
-* codes, read in the middle of each cycle 9
+* codes
 linearize
 let expected = vector(8)
 let expected[0] = 16
@@ -63,28 +63,12 @@ let expected[4] = 128
 let expected[5] = 171
 let expected[6] = 205
 let expected[7] = 240
-let code = vector(8) * 0
-let readyok = vector(8) * 0
-let step = time[1] - time[0]
-let conversion = 0
-while conversion lt 8
-  let at = floor((1m + conversion * 1m) / step + 0.5)
-  let half = v(vdd)[at] / 2
-  let code[conversion] = 128 * (v(data7)[at] gt half) + 64 * (v(data6)[at] gt half) + 32 * (v(data5)[at] gt half) + 16 * (v(data4)[at] gt half) + 8 * (v(data3)[at] gt half) + 4 * (v(data2)[at] gt half) + 2 * (v(data1)[at] gt half) + (v(data0)[at] gt half)
-  let readyok[conversion] = v(ready)[at] gt half
-  let conversion = conversion + 1
-end
+.include codes.inc
 
 * no figure unless track reached 95 % of vdd and ready came every time
 let trackpeak = vecmax(v(xdut.track))
 let trackfull = trackpeak gt 0.95 * vecmax(v(vdd))
 let readycount = mean(readyok) * length(readyok)
-let conversion = 0
-while conversion lt 8
-  let value = code[conversion]
-  echo "code_$&conversion = $&value"
-  let conversion = conversion + 1
-end
 print trackpeak readycount
 let complete = trackfull * (readycount eq 8)
 if complete

@@ -43,7 +43,7 @@ cdata0 data0 0 5f
 cready ready 0 5f
 
 .control
-save v(data7) v(data6) v(data5) v(data4) v(data3) v(data2) v(data1) v(data0) v(vdd) v(supply) v(refsrc) v(cmsrc) i(vsupply) i(vrefsrc) i(vcmsrc) @m.xdut.xana.xcmp.xmtail1.msky130_fd_pr__nfet_01v8[id] @m.xdut.xana.xcmp.xmtail2.msky130_fd_pr__nfet_01v8[id] @m.xdut.xana.xcmp.xmtail3.msky130_fd_pr__nfet_01v8[id]
+save v(data7) v(data6) v(data5) v(data4) v(data3) v(data2) v(data1) v(data0) v(ready) v(vdd) v(supply) v(refsrc) v(cmsrc) i(vsupply) i(vrefsrc) i(vcmsrc) @m.xdut.xana.xcmp.xmtail1.msky130_fd_pr__nfet_01v8[id] @m.xdut.xana.xcmp.xmtail2.msky130_fd_pr__nfet_01v8[id] @m.xdut.xana.xcmp.xmtail3.msky130_fd_pr__nfet_01v8[id]
 tran 1u 3.06m
 
 * energy from every bench source over the last two conversions
@@ -67,22 +67,7 @@ let expected = vector(3)
 let expected[0] = 85
 let expected[1] = 170
 let expected[2] = 42
-let code = vector(3) * 0
-let step = time[1] - time[0]
-let conversion = 0
-while conversion lt 3
-  let at = floor((1m + conversion * 1m) / step + 0.5)
-  let half = v(vdd)[at] / 2
-  let code[conversion] = 128 * (v(data7)[at] gt half) + 64 * (v(data6)[at] gt half) + 32 * (v(data5)[at] gt half) + 16 * (v(data4)[at] gt half) + 8 * (v(data3)[at] gt half) + 4 * (v(data2)[at] gt half) + 2 * (v(data1)[at] gt half) + (v(data0)[at] gt half)
-  let conversion = conversion + 1
-end
-
-let conversion = 0
-while conversion lt 3
-  let value = code[conversion]
-  echo "code_$&conversion = $&value"
-  let conversion = conversion + 1
-end
+.include codes.inc
 
 * no figure for wrong codes or a tail outside 75 nA +/- 20 %
 let codes_wrong = mean(code ne expected) * length(code)
