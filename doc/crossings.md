@@ -1,0 +1,49 @@
+# Crossings
+
+The slow and fast sign-off corners each tie a process to one end of the supply and temperature ranges (ss at 1.1 V and 0 C, ff at 1.3 V and 70 C) and move the passives with the transistors. Before the corners count as closed, we run each block's shortest bench once at the crossings that the specification's ranges allow:
+
+- ss, 1.1 V, 0 C, res and cap high (the ss corner itself)
+- ff, 1.1 V, 70 C, res and cap low
+- ss, 1.3 V, 70 C, res and cap high
+- ss, 1.1 V, 0 C, res and cap low
+- ff, 1.1 V, 70 C, res and cap high
+
+The last two set the passives against the transistors. Low MIM capacitance meets the slowest switch and the weakest pair, and high capacitance holds the most charge against the fastest leakage at low supply.
+
+## Running the crossings
+
+`make -j4 crossings` runs bias_startup, comp_resolve, droop and adc_dc at every crossing without mismatch (`signoff sim` with `--samples 0`). The configuration is `signoff/crossings/corners.toml`, which includes `signoff/lastbit.toml` and adds only the two corners whose passives go against the transistors. It therefore simulates the same cells, netlists, [spice] options and decks, and follows a layout key as soon as one is given in `signoff/lastbit.toml`. CI does not read it, because `make check` takes only the configurations directly in `signoff/`.
+
+Each bench runs its five crossings in turn, so no more than four simulations run at once, and a plain `make crossings` runs all twenty one after another. Every crossing has its own run folder and log in `build/crossings/` (for example `build/crossings/droop-ff_passives_high-1.1V-70C.log`), and the log ends with every figure that the deck printed. The target carries on through all crossings and fails at the end if signoff failed any run. The whole set takes about 9 minutes, most of it adc_dc at about 100 s a run.
+
+## Schematic
+
+The figures below come from `make -j4 crossings` on 2026-12-25, before the array was drawn, on the schematic (xschem netlists with estimated wire loads) with reltol = 1e-4 and gmin = 1e-15. The adc_dc row was taken again by `make crossings-adc_dc` later the same day on the same netlists, and gave the same figures. Every row is met at every crossing.
+
+| Bench and figures | Limit | ss, 1.1 V, 0 C | ff, 1.1 V, 70 C | ss, 1.3 V, 70 C | ss, 1.1 V, 0 C, passives low | ff, 1.1 V, 70 C, passives high | Met |
+|---|---|---|---|---|---|---|---|
+| bias_startup, t_settle_ms | 2 ms | 0.090 | 0.082 | 0.070 | 0.087 | 0.079 | yes |
+| comp_resolve, t_resolve_us (tail_vds_low_mv / tail_vds_high_mv) | 40 us | 6.32 (147 / 247) | 3.81 (213 / 313) | 4.44 (190 / 290) | 4.98 (139 / 238) | 4.88 (223 / 323) | yes |
+| droop, droop_lsb (top_ratio) | 0.25 LSB | 0.013 (0.919) | 0.081 (0.881) | 0.019 (0.919) | 0.020 (0.881) | 0.095 (0.919) | yes |
+| adc_dc, codes_wrong / error_lsb | 2 LSB error, exact codes at tt | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | yes |
+
+What the crossings show:
+
+- The slowest decision is at the ss corner (6.32 us, 147 mV on the tail). With res low the bias runs the tail at 80 nA instead of 60 nA, so the same transistors decide in 4.98 us but leave the tail its least headroom, 139 mV with the top plate at the low end of its swing. The kickback left after reset is 16.8 uV there against 1.2 to 5.4 uV elsewhere, under 0.02 LSB.
+- Droop is largest at ff, 1.1 V, 70 C, with 0.081 LSB at cap low and 0.095 LSB at cap high. Both come from the vin = 0 case, where the held top plate sits 106 to 112 mV above ref and drifts towards it. The same deck at the ff corner itself (1.3 V, 70 C) reads 0.026 LSB in a separate run of the same day (`signoff sim signoff/crossings/corners.toml droop --corner ff --samples 0`). The droop row is therefore at its worst at low supply, still 2.6 times inside its limit. We have not traced which device carries the extra leakage at 1.1 V.
+- The share of each DAC step that reaches the comparator (top_ratio) follows the MIM capacitance, 0.881 at cap low and 0.919 at cap high. Its lowest value, at ss with passives low, equals that of the ff corner and sits at the 88 % that the top-plate parasitic budget is set for.
+- The bias settles within 0.07 to 0.09 ms everywhere. The tail replica carries 59.6 nA at the ss corner and 96.9 nA at ff, 1.1 V, 70 C.
+- adc_dc returns all eight codes exactly at every crossing, with track reaching vdd and ready in every conversion.
+
+## Extracted array
+
+The figures below come from `make -j4 crossings` on 2026-12-25 after the capacitor array took its layout key in `signoff/lastbit.toml`, so both arrays of adc_analog are the netlist that Magic extracted from `layout/capdac.tcl` (capacitance only). The other blocks are schematics, as in the sign-off configuration. Every row is met at every crossing.
+
+| Bench and figures | Limit | ss, 1.1 V, 0 C | ff, 1.1 V, 70 C | ss, 1.3 V, 70 C | ss, 1.1 V, 0 C, passives low | ff, 1.1 V, 70 C, passives high | Met |
+|---|---|---|---|---|---|---|---|
+| bias_startup, t_settle_ms | 2 ms | 0.090 | 0.082 | 0.070 | 0.087 | 0.079 | yes |
+| comp_resolve, t_resolve_us (tail_vds_low_mv / tail_vds_high_mv) | 40 us | 6.32 (147 / 247) | 3.81 (213 / 313) | 4.44 (190 / 290) | 4.98 (139 / 238) | 4.88 (223 / 323) | yes |
+| droop, droop_lsb (top_ratio) | 0.25 LSB | 0.010 (0.919) | 0.073 (0.882) | 0.024 (0.919) | 0.016 (0.882) | 0.097 (0.919) | yes |
+| adc_dc, codes_wrong / error_lsb | 2 LSB error, exact codes at tt | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | yes |
+
+bias_startup has no array and reads as before. comp_resolve holds its inputs on the extracted array and reads the same as on the schematic to the digits shown, because the drawn array carries about the capacitance that the schematic's wire loads estimated. Droop again peaks at ff and 1.1 V, from the vin = 0 case (drift_low_lsb of -0.073 LSB at cap low and -0.097 LSB at cap high). The share of each step that reaches the comparator is 0.882 at cap low, against 0.881 on the schematic.
