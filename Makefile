@@ -1,13 +1,15 @@
 SHELL := /bin/bash
 PYTHON ?= python3
 CELLS := capdac bpswitch tpswitch comparator bias
+DRAWN := capdac
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory; set top_is_subckt 1'
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists check test signoff adc clean
+.PHONY: all netlists layout check test signoff adc crossings clean
 
-all: netlists logic
+all: netlists layout logic
 
 include syn/logic.mk
 
@@ -19,9 +21,42 @@ build/xschem/%.spice: xschem/%.sch xschem/xschemrc
 	$(XSCHEM) -o build/xschem -N $*.spice $<
 	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no .subckt $* into $@"; rm -f $@; exit 1; }
 
+# LAYOUT
+# Magic reads no standard input here, so a script that stops on an error exits instead of waiting.
+layout: $(DRAWN:%=build/layout/%.gds)
+
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p build/layout; rm -f $@ build/layout/$*.mag
+	cd build/layout && $(MAGIC) $(CURDIR)/$< < /dev/null > $*.log 2>&1 || { cat $*.log; exit 1; }
+	@test -s $@ || { cat build/layout/$*.log; echo "magic wrote no $@"; exit 1; }
+	@sed -n '/^capdac map/,/widest channel/p' build/layout/$*.log
+
 # MAIN JOB
 adc: all
 	signoff sim signoff/lastbit.toml adc_dc --corner tt
+
+# CROSSINGS
+# Run outside CI. The configuration includes signoff/lastbit.toml, so it simulates the same cells and layouts.
+# Each bench takes its crossings in turn, so make -j4 runs at most four simulations.
+# signoff shortens its line of figures, so the deck's own printed lines are added to each log.
+CROSSING_CONFIG := signoff/crossings/corners.toml
+CROSSING_BENCHES := bias_startup comp_resolve droop adc_dc
+CROSSINGS := ss:1.1:0 ff:1.1:70 ss:1.3:70 ss_passives_low:1.1:0 ff_passives_high:1.1:70
+.PHONY: $(CROSSING_BENCHES:%=crossings-%)
+
+crossings: $(CROSSING_BENCHES:%=crossings-%)
+
+$(CROSSING_BENCHES:%=crossings-%): crossings-%: all
+	@mkdir -p build/crossings
+	@status=0; \
+	for crossing in $(CROSSINGS); do \
+	  IFS=: read -r corner vdd temp <<< "$$crossing"; \
+	  run=build/crossings/$*-$$corner-$${vdd}V-$${temp}C; \
+	  signoff sim $(CROSSING_CONFIG) $* --corner $$corner --at vdd=$$vdd --at temp=$$temp --samples 0 -j 1 --out $$run > $$run.log 2>&1 || status=1; \
+	  grep -hs '^[a-z][a-z0-9_]* = ' $$run/spec/$*/*/run.log >> $$run.log; \
+	  grep -h '^row ' $$run.log || echo "$* $$corner $${vdd}V $${temp}C: no row printed, see $$run.log"; \
+	done; \
+	exit $$status
 
 # TESTS
 test: all logic-test

@@ -2,6 +2,13 @@ lastbit droop: top plate held for one conversion after the cycle-1 trial, at vin
 
 .include ../spice/adc_analog.spice
 
+* The array's own configuration simulates only the capdac, and its MIM model has no leakage, so the
+* deck brings the other blocks itself. Where signoff supplies them, it drops these copies.
+.include ../build/xschem/bpswitch.spice
+.include ../build/xschem/tpswitch.spice
+.include ../build/xschem/comparator.spice
+.include ../build/xschem/bias.spice
+
 .param vcm=0.55 vref=0.25 vdd=1.2
 
 * SUPPLIES AND REFERENCES
@@ -61,6 +68,15 @@ let droop_high = drift[1]
 let droop_lsb = vecmax(drift)
 let top_ratio = 256 * lsb / vref_held
 print droop_low droop_high top_ratio droop_lsb
+
+* signed drift and the held distance from ref, for a droop rate in proportion to top - ref
+meas tran low_held avg diff_low from=240u to=1.24m
+meas tran high_held avg diff_high from=240u to=1.24m
+let drift_low_lsb = (low_end - low_start) / lsb
+let drift_high_lsb = (high_end - high_start) / lsb
+let held_low_mv = 1000 * low_held
+let held_high_mv = 1000 * high_held
+print drift_low_lsb drift_high_lsb held_low_mv held_high_mv
 .endc
 
 .end

@@ -67,3 +67,84 @@ The plan was reviewed before any design work by reviewers who had only the speci
      - medium
      - The weight characterisation samples vin at each bit's nominal weight and then applies the bit, so the top plate returns near vcm, and the weight comes from vin and the small residue.
      - dnl and model_agreement, when the model lands (pending).
+
+Review of the plan for the drawn array and the model
+----------------------------------------------------
+
+A second review read the specification, the plan for the drawn array and the model, the locked limits and the landed design of the first release, hunting faults between the parts. Each finding was checked against the landed netlists or the kit's layer stack before the plan was changed. No limit was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 26 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 12
+     - A met4 top-plate grid over the met2 bit-line channels adds 11 to 29 aF at every crossing, in proportion to the line's length and not to its units. Code 127 would lose 0.25 LSB at tt and 0.31 LSB at ff.
+     - medium
+     - The top plate's met4 straps run only along the columns over capm and join north of the array, opposite the pins, so no top-plate metal crosses a channel. The lines beside the capm edges of each channel, which still couple to the top plate along their length, carry vss and bits 8 and 7.
+     - The weights bench on the extracted array, which prints each bit's weight and the step errors at 63/64, 127/128 and 191/192 (README).
+   * - 13
+     - A model that adds droop as one signless drift gives a false DNL of about 0.1 LSB at 127/128, because the real leakage follows the top plate's distance from vcm and changes sign.
+     - medium
+     - The droop deck prints the signed drift at vin = 0 and 250 mV and the held distance from ref. The model will use a rate in proportion to v_top - v_ref.
+     - droop prints drift_low_lsb, drift_high_lsb, held_low_mv and held_high_mv. dnl and model_agreement when the model lands (pending).
+   * - 14
+     - comp_offset prints the trip point as top - ref at which the output falls. A model that adds it with the other sign doubles the offset's effect instead of cancelling it.
+     - low
+     - The model decides comp = 1 when v_top - v_ref < v_offset.
+     - A model test in which a trip point of one top-plate LSB moves every code-centre input up by one code, when the model lands (pending).
+   * - 15
+     - The crossings set corners of transistors only. Low MIM capacitance against slow, cold transistors and high capacitance against fast, hot transistors at low supply were never run.
+     - low
+     - The crossings add ss at 1.1 V and 0 C with res and cap low, and ff at 1.1 V and 70 C with res and cap high.
+     - ``make crossings`` and its table, on the schematic and on the extracted array.
+
+Waveform review of the first release
+------------------------------------
+
+One reviewer ran the landed benches and decks of its own on internal nodes at tt, ss, ff and the comparator's crossings. Finding 17 comes from reading the RTL and was not simulated.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 26 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 16
+     - droop at ff read 0.146 LSB at ngspice's default gmin of 1e-12 S and 0.026 LSB at 1e-15. The default puts about 1 pA a volt across every junction, twice the leakage that the row allows, and the design note that blamed the switch's pfet rested on it.
+     - medium
+     - Both sign-off configurations set gmin = 1e-15, where adc_dc and power still converge. The design note is corrected and keeps both figures.
+     - droop in both configurations (0.026 LSB on the extracted array at ff).
+   * - 17
+     - rst_n reaches the ring's flops directly. A release inside their recovery window can free state 0 and not state 9, so track pulses again under the MSB trial, or the reverse.
+     - low
+     - A two-flop reset synchroniser on clk that asserts at once and releases on the clock. Not built yet.
+     - The logic reset test, which releases rst_n at several phases of the clock (pending).
+   * - 18
+     - The error budget has no noise term. The comparator's .noise estimate gives 92 to 132 uV rms over its integration time and kT/C of both arrays adds 64 uV, so 0.13 to 0.17 LSB rms that the silent transistors never show.
+     - low
+     - The model adds a seeded Gaussian of the .noise estimate plus kT/C, and the datasheet gives it as an estimate. Not built yet.
+     - model_linearity and model_match with noise on (pending).
+
+Other repairs from the review of the first release:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Case
+     - Fix
+     - Test or run
+   * - The switch cells were typed out by a script with a label on every pin, so their signal path could not be followed on the drawing.
+     - bpswitch and tpswitch are drawn in xschem with wires on their signal path and the reasons for their sizes beside the devices. The script is gone.
+     - The netlists before and after were compared once, device by device, and adc_dc and comp_resolve were run at tt.
+   * - adc_dc and power each carried their own loop that reads the data bits into codes.
+     - One include file, ``benches/codes.inc``, reads and prints the codes for both decks.
+     - adc_dc and power at tt print the same figures as before.

@@ -27,12 +27,14 @@ res_xhigh_po stays at 442 k over 0 to 70 C in ngspice, although its model text c
 
 ## Top-plate droop at ff, 70 C
 
-The droop bench first read 0.256 LSB at ff against the 0.25 LSB limit. With the strobe held off the same bench reads 0.118 LSB. Two effects add up:
+The droop bench first read 0.256 LSB at ff against the 0.25 LSB limit. With the strobe held off the same bench read 0.118 LSB. We took the larger part for leakage of the off top-plate switch and the rest for the simulator:
 
-- The off top-plate switch leaks by gate-induced drain leakage in its pfet (gate at vdd, drain 0.64 to 0.86 V below it). The leakage follows the drain voltage and not the channel length (L = 0.35 and 1 um gave the same drift), so the top plate at vcm - 0.11 V leaks more than the reference input at vcm. Without the pfet the drift without strobes halves.
-- With strobes the drift doubled, and most of that was not the circuit. At each strobe the kickback moves both held inputs by 19 to 38 mV and back, and ngspice's default reltol of 1e-3 left about 20 uV of false charge on the floating input each time. With reltol = 1e-5 and a tight chgtol the strobed bench reads 0.114 LSB, close to the 0.118 LSB without strobes. The kit's models carry no gate tunnelling (igcmod = 0), so no real charge reaches the inputs through the pair.
+- At each strobe the kickback moves both held inputs by 19 to 38 mV and back, and ngspice's default reltol of 1e-3 left about 20 uV of false charge on the floating input each time. Every bench now runs at reltol = 1e-4, which gave 0.146 LSB.
+- We blamed the remaining drift on gate-induced drain leakage in the switch's pfet, because it followed the drain voltage and not the channel length. That was wrong. ngspice's default gmin of 1e-12 S sits across every junction of the kit's MOS models, about 1 pA a volt, which is twice the 0.47 pA that the row allows and also follows the node voltage.
 
-Fix: every bench runs at reltol = 1e-4 (set once in the sign-off configuration), which gives 0.146 LSB in this bench for 1.6 times the run time. The pfet's leakage is left as it is for now, because the row is met.
+Fix: both sign-off configurations set gmin = 1e-15 beside reltol = 1e-4. adc_dc and power still converge there (power now takes 21 minutes at tt instead of 15). The same deck at ff reads 0.146 LSB at the default gmin and 0.026 LSB at 1e-15 on the schematic, with top_ratio unchanged at 0.881. On the extracted array it reads 0.020 LSB.
+
+The figure that is left is close to the solver's own error. With the deck unchanged, gear integration gave 0.009 LSB at reltol 1e-4 and 0.008 LSB at 1e-5, and trapezoidal integration with a 100 ns step limit gave 0.034 LSB. The row holds with a wide margin whichever figure is right. The signed drifts that the deck now prints are not converged, so the model's droop rate must not be fitted to them before the deck is made to converge.
 
 ## State ring at gate level in ngspice
 
@@ -45,3 +47,27 @@ Fix, in three parts:
 - The ring corrects itself. Cycle 0 is entered only when cycles 0 to 8 are all idle, so a lost or doubled state bit clears within one conversion.
 
 Under d_cosim a second problem showed. Icarus sets every input to 0 before time zero, so an rst_n held low from the start never made a falling edge and every output stayed unknown. The d_cosim top (syn/sar_logic_cosim.sv) delays rst_n by 1 ns, which gives the reset its edge.
+
+## Weight bench
+
+- `linearize` starts a new plot and dropped the measures taken before it, which voided the run. The weight deck reads its frames with `meas` and clears each name with `unlet` before it is measured again.
+- The array's capacitance was first read by integrating the source current over 20 ns edges. Too few time points fell on the edge, so the bits read 3.5 % low and the array's own top capacitance came out negative. The deck now ramps for 10 us and takes the average current.
+- With trapezoidal integration and 1 us steps, vref and the bottom plates rang by 10 to 24 uV from step to step without decaying. That put up to 0.04 units into the terminating unit and up to 0.047 LSB into the carry errors, changing from run to run. A 50 ns step limit did not cure it. The weight deck sets `method=gear`, after which the schematic's nine weights come out within 4e-5 units of nominal.
+
+## Capacitor array layout
+
+- Magic's capm.11 rule keeps capm 1.34 um from any met3 that does not lie under it. That rule, and not the capm spacing, sets the row pitch (3.48 um) and the width of each channel.
+- The first layout fault run gave a short between bot5 and bot6 instead of a missing unit. Magic's `load` had found the capdac.mag of the run before in the build folder and the script painted over it, so the old via to bit 6's line stayed. The script now saves no .mag and the Makefile removes any old one, so every run starts from an empty cell. LVS then reports 31 units on bot6 and 17 on bot5.
+- The first extraction gave carry errors of -0.035 LSB at 63/64 and -0.090 LSB at 127/128 (weights from the extracted coupling to the top plate). The lines next to the two capm edges of a channel coupled to the top plate along their whole length, and those places held bits 1 and 0. The line order now puts vss and bits 8 and 7 at the edges. The first core row also lacked the strap over the gap below it, which every other row has. Straps that started over the south dummies gave -0.005 and -0.083 LSB but added 6.5 fF to the top plate, most of it over the dummies' capm. The straps now start half-way across that gap, which keeps the same carry errors for 0.7 fF. The weights bench then reads -0.005 and -0.082 LSB at tt. What is left comes from the core's edge units, whose neighbours on one side are dummies with their top plates on vss.
+
+## Top-plate parasitic over the plan's budget
+
+The plan gives the top plate 250 fF besides the bottom plates, the comparator's gate included, so that at least 88 % of each step reaches the comparator at ff. The weights bench on the extracted array reads 263 fF at tt and 266 fF at ff. About 216 fF of it lies outside the array, mostly in the comparator's input pair, whose gate area is set by the offset row. Three layouts were measured with the weights bench at ff:
+
+| Layout | c_parasitic_ff at ff | top_ratio at ff |
+|---|---|---|
+| 0.6 um straps from the first core row | 268.3 fF | 0.882 |
+| 0.34 um straps from the first core row | about 264.8 fF (268.3 fF less the 3.5 fF that the extraction lost, bench not run) | not run |
+| 0.34 um straps from half-way across the gap below the first core row | 266.3 fF | 0.882 |
+
+The array's own share is now 48 fF, almost all of it the straps' fringe to the substrate, which every column needs. The row stays open in the pending list. The step share that the budget protects stays at 0.882 at ff.
