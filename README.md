@@ -16,30 +16,57 @@ The comparator's second input floats on a second capdac, sampled from vcm by a s
 
 ## Results
 
-Every figure below is from the schematic (xschem netlists with estimated wire loads), run by `signoff run signoff/lastbit.toml` within `.ci/run` in a clean clone (the run recorded under "CI"). Nothing is extracted yet, and nothing comes from the model yet. The verdict of that run is SIGNOFF OPEN, because the model and logic rows listed in `signoff/pending` have no bench yet.
+Every figure below comes from one run of `.ci/run` in a clean clone on 2026-12-25 (the run recorded under "CI"), which runs `signoff run` on `signoff/capdac.toml` and `signoff/lastbit.toml`. The capacitor array is drawn and extracted (capacitance only), and both arrays of adc_analog are that extracted netlist in every bench. The switches, comparator, bias and logic are schematics (xschem netlists with estimated wire loads, the logic as kit cells in the power bench). Nothing comes from the model yet. The verdict of `signoff/lastbit.toml` is SIGNOFF OPEN, because the model and logic rows have no bench yet and the top-plate parasitic row is missed. Both stand in `signoff/pending`. `signoff/capdac.toml` ends SIGNOFF PASS.
 
 | Row (the specification's limit) | Result | Worst case | From |
 |---|---|---|---|
-| Codes wrong at eight code centres, typical (0) | 0 (16, 50, 85, 127, 128, 171, 205, 240 all exact) | tt | schematic |
-| Largest error after mean removal, every corner (2 LSB) | 0 LSB | tt, ss, ff | schematic |
-| The same under mismatch, 5 seeds at each corner (2 LSB) | 0.875 LSB | ss, seed 1 | schematic (the array is not drawn yet) |
-| Comparator resolves +/-0.49 mV (40 us) | 6.3 us | ss (3.4 us at ff) | schematic |
-| Comparator offset at 3 sigma, 30 seeds (6 mV) | -3.3 mV and +2.9 mV | tt | schematic |
-| Top-plate droop over one conversion, ff, 70 C (0.25 LSB) | 0.15 LSB | ff | schematic (the array is not drawn yet) |
+| Codes wrong at eight code centres, typical (0) | 0 (16, 50, 85, 127, 128, 171, 205, 240 all exact) | tt | extracted array, other blocks schematic |
+| Largest error after mean removal, every corner (2 LSB) | 0 LSB | tt, ss, ff | extracted array, other blocks schematic |
+| The same under mismatch, 5 seeds at each corner (2 LSB) | 0 LSB in all 15 samples | every sample | extracted array, other blocks schematic |
+| Comparator resolves +/-0.49 mV (40 us) | 6.3 us | ss (3.4 us at ff) | schematic, inputs held on the extracted array |
+| Comparator offset at 3 sigma, 30 seeds (6 mV) | -3.3 mV and +2.9 mV | tt | schematic, inputs held on the extracted array |
+| Top-plate droop over one conversion, ff, 70 C (0.25 LSB) | 0.023 LSB in both configurations | ff | extracted array with the schematic switch and comparator |
 | Bias within 5 % after a 100 us supply ramp (2 ms) | 0.090 ms | ss | schematic |
-| Total power, typical, 1 kS/s, logic as kit cells (500 nW, stretch 250 nW) | 127 nW (vdd, vref and vcm together), all three codes right, tail 75.0 nA | tt | schematic |
+| Total power, typical, 1 kS/s, logic as kit cells (500 nW, stretch 250 nW) | 126 nW (vdd, vref and vcm together), all three codes right, tail 75.0 nA | tt | extracted array, other blocks schematic |
 | DNL, INL, model agreement, logic bench and flow | not built | | |
 
-The power bench prints a figure only when its three codes are right and the comparator tail is within 20 % of 75 nA. Of the 127 nW, the vref source delivers 0.14 nW and vcm 0.03 nW.
+Under mismatch the codes move together by up to one code with the comparator's offset, and the mean removal takes that out. The power bench prints a figure only when its three codes are right and the comparator tail is within 20 % of 75 nA. Of the 126 nW, the vref source delivers 0.16 nW and vcm 0.03 nW.
+
+### Capacitor array
+
+| Check or figure | Result |
+|---|---|
+| DRC, KLayout deck and Magic's full rules | no violation |
+| LVS against the schematic (Magic and Netgen) | 324 devices and 11 ports match |
+| Planted layout fault (one unit of bit 6 on bit 5's line) | caught by LVS |
+| Area | 7351 um2 (105.5 x 69.6 um) |
+| Extracted wiring capacitance | 666 fF: 278 fF between bottom-plate lines, 270 fF from them to vss and the substrate, 118 fF on the top plate (70 fF of it to the bottom plates, which adds to the weights) |
+
+The weights bench takes each bit's weight through adc_analog on the extracted array, with vin sampled at the bit's nominal weight so that the top plate returns near vcm. Weights are in units of a 256-unit array.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| w8 / w7 / w6 | 127.958 / 64.017 / 32.002 | 127.965 / 64.014 / 32.002 | 127.948 / 64.021 / 32.003 |
+| w5 / w4 / w3 / w2 | 16.002 / 8.006 / 4.006 / 2.003 | 16.002 / 8.005 / 4.005 / 2.002 | 16.003 / 8.008 / 4.007 / 2.003 |
+| w1 / w0 (terminating unit) | 1.003 / 1.003 | 1.003 / 1.003 | 1.004 / 1.004 |
+| Step error at 63/64 and 191/192 | -0.005 LSB | -0.004 LSB | -0.006 LSB |
+| Step error at 127/128 | -0.082 LSB | -0.068 LSB | -0.100 LSB |
+| Top-plate capacitance besides the bottom plates, comparator gate included (plan's budget 250 fF) | 263 fF | 261 fF | 266 fF, missed |
+| Of that, the array's own straps and wiring | 48 fF | 48 fF | 48 fF |
+| Share of each step that reaches the comparator (top_ratio) | 0.902 | 0.919 | 0.882 |
+
+The top-plate parasitic row is our own, from the plan's budget, and is missed by 11 to 16 fF. About 216 fF of the top plate's load is the comparator's input gate and the switch. The step share that the budget exists for stays at 0.882 at ff. The design notes record the layouts tried.
+
+The droop deck also prints signed drifts for the model of the next release. At ff they are -0.020 LSB with the top plate held 106 mV above ref (vin = 0) and +0.023 LSB held 107 mV below it (vin = 250 mV). These figures are near the solver's own error (see the design notes) and are not yet fit for a droop rate.
 
 Other figures of the same run:
 
 | Figure | Value |
 |---|---|
 | Comparator tail drain-source voltage at ss, 1.1 V, 0 C, top plate at vcm -/+ 0.12 V | 147 mV / 247 mV |
-| Share of each DAC step that reaches the comparator (top_ratio, ff) | 0.88 |
 | Bias tail replica current, tt / ss / ff | 75 / 60 / 100 nA |
 
+The crossings of supply, temperature and passives against transistors were run outside CI, on the schematic and again on the extracted array, and every row holds at each of them, as the Crossings note records.
 
 ## Changes from the published design
 
@@ -59,23 +86,28 @@ Other figures of the same run:
 
 | Command | What it does |
 |---|---|
-| `make` | Netlists the five leaf schematics with xschem, synthesises the logic with Yosys, writes its gate-level SPICE and compiles the RTL for d_cosim, all into `build/` |
+| `make` | Netlists the five leaf schematics with xschem, draws the capacitor array with Magic, synthesises the logic with Yosys, writes its gate-level SPICE and compiles the RTL for d_cosim, all into `build/` |
+| `make layout` | Runs `layout/capdac.tcl` in Magic, which prints the array's common-centroid map and each bit's centroid and writes `build/layout/capdac.gds` |
 | `make adc` | The main job: adc_dc at the typical corner, printing the eight codes and the error |
+| `make -j4 crossings` | Outside CI: bias_startup, comp_resolve, droop and adc_dc at the five crossings, logs in `build/crossings/` (about 9 minutes) |
 | `make check` | The test command: the build, pytest, `signoff run` on each configuration in `signoff/`, then the open items in `signoff/pending` |
 
-`.ci/run` installs what the test command uses and calls `make check`.
+`.ci/run` installs what the test command uses and calls `make check`. `klayout -zz -r doc/capdac_layout.py` remakes `doc/capdac_layout.png` after `make layout`.
 
 ## Tools
 
 | Tool | Used for |
 |---|---|
-| signoff | The project's sign-off. It runs every bench at every corner its rows name and judges each figure against the specification's limits. Only its last line SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list in `signoff/pending` |
+| signoff | The project's sign-off. It runs every bench at every corner its rows name and judges each figure against the specification's limits. For the drawn array it also runs DRC, LVS and the extraction. Only its last line SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list in `signoff/pending` |
 | ngspice 45 with d_cosim | Every bench. The RTL runs in Icarus inside ngspice |
 | xschem | Netlists of the leaf schematics, with the PDK's xschemrc |
+| Magic | Draws the capacitor array, and extracts it for LVS and the benches (through signoff) |
+| Netgen | LVS (through signoff) |
+| KLayout | DRC (through signoff) and the layout plot |
 | Icarus Verilog | The RTL through d_cosim |
 | Yosys | Synthesis to sky130_fd_sc_hd |
 | Python 3 with numpy and pytest | Scripts and their tests |
-| SKY130 PDK (sky130A) in `$PDK_ROOT` | Device models and standard cells |
+| SKY130 PDK (sky130A) in `$PDK_ROOT` | Device models, Magic and KLayout set-up, and standard cells |
 
 ## Layout of the sources
 
@@ -86,20 +118,27 @@ Other figures of the same run:
 | `rtl/`, `syn/` | The conversion logic and its synthesis |
 | `scripts/` | `gates_to_spice.py`, which types the mapped netlist out as SPICE |
 | `benches/` | Plain ngspice decks, one per bench |
-| `signoff/` | The sign-off configuration, the locked limits and the open items |
+| `signoff/` | The sign-off configurations (`lastbit.toml` for the ADC, `capdac.toml` for the drawn array), the locked limits and the open items. `crossings/corners.toml` adds the crossings and is run only by `make crossings` |
 | `tests/` | pytest tests, test inputs in `tests/cases/`, planted faults in `tests/faults/` |
-| `doc/` | The design review and the design notes |
+| `layout/` | `capdac.tcl`, the Magic script that draws the capacitor array |
+| `doc/` | The design review, the design notes, the crossings, and the layout plot with `capdac_layout.py`, which makes it |
+
+## Capacitor array layout
+
+![Capacitor array](doc/capdac_layout.png)
+
+`layout/capdac.tcl` places an 18 x 18 grid of 2 x 2 um cap_mim_m3_1 units. The 16 x 16 core carries the bits, and a ring of dummies has both plates on vss. The map puts bits 1, 0 and 2 in the centre, then bits 3 and 4, 5 and 6 in squares around them, and bits 8 and 7 on interleaved lattices in the outer half. Every bit but 1 and 0 is symmetric about both centre lines, and bits 1 and 0 sit half a pitch off the centre in each axis.
+
+Columns pair up around a channel of met2 lines, one line for each net in the pair, and each unit's met3 bottom plate reaches its line through a tab and via2. The lines run south to one met3 bus for each port, where the pins are. The top plate's met4 straps run only over the columns and join north of the array, so no top-plate metal crosses a bit line. Magic's capm.11 spacing (1.34 um from capm to any other met3) sets the row pitch of 3.48 um. The reference array of the comparator's other input is the same cell.
 
 ## CI
 
-The figures above come from one run of `.ci/run` in a clean clone with an empty HOME, on an 8-core machine (2026-12-24). It took 19 min 57 s and ended SIGNOFF OPEN with exit code 0. The planted bias start-up fault (the start-up's kick device drains into the mirror gate line) turned bias_startup from met to failed.
+The figures above come from one run of `.ci/run` in a clean clone beside the shared folder, with an empty HOME, on an 8-core machine (2026-12-25). It took 23 min 49 s and exited 0. `signoff/capdac.toml` ended SIGNOFF PASS and `signoff/lastbit.toml` SIGNOFF OPEN. Both planted faults were caught: the bias start-up fault (the start-up's kick device drains into the mirror gate line) turned bias_startup from met to failed, and the layout fault made LVS fail.
 
 | Part of the run | Time |
 |---|---|
-| Build and pytest | under 1 min |
-| One full-ADC run of adc_dc (8.06 ms, d_cosim), ss | 109 s |
-| One full-ADC run of adc_dc, tt | 99 s |
-| power (3.06 ms with the logic as kit cells, chgtol 1e-15, trtol 1), tt | 913 s |
-| All benches (18 adc_dc runs, 30 offset searches, power and the rest, 8 at a time) | 20 min |
+| Build, layout and pytest | under 1 min |
+| `signoff run signoff/capdac.toml` (DRC, LVS, extraction, droop at ff, layout fault) | 36 s |
+| `signoff run signoff/lastbit.toml` (18 adc_dc runs, 30 offset searches, weights, power and the rest, 8 at a time) | 23 min |
 
-The power bench is the long pole. ngspice needs chgtol and trtol set tight for the kit cells, and the run then takes 13 to 15 minutes.
+The power bench is the long pole, at about 21 minutes. ngspice needs chgtol and trtol set tight for the kit cells, and gmin = 1e-15 for the floating top plate slowed it from 15 minutes.

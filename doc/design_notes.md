@@ -32,9 +32,9 @@ The droop bench first read 0.256 LSB at ff against the 0.25 LSB limit. With the 
 - At each strobe the kickback moves both held inputs by 19 to 38 mV and back, and ngspice's default reltol of 1e-3 left about 20 uV of false charge on the floating input each time. Every bench now runs at reltol = 1e-4, which gave 0.146 LSB.
 - We blamed the remaining drift on gate-induced drain leakage in the switch's pfet, because it followed the drain voltage and not the channel length. That was wrong. ngspice's default gmin of 1e-12 S sits across every junction of the kit's MOS models, about 1 pA a volt, which is twice the 0.47 pA that the row allows and also follows the node voltage.
 
-Fix: both sign-off configurations set gmin = 1e-15 beside reltol = 1e-4. adc_dc and power still converge there (power now takes 21 minutes at tt instead of 15). The same deck at ff reads 0.146 LSB at the default gmin and 0.026 LSB at 1e-15 on the schematic, with top_ratio unchanged at 0.881. On the extracted array it reads 0.020 LSB.
+Fix: both sign-off configurations set gmin = 1e-15 beside reltol = 1e-4. adc_dc and power still converge there (power now takes 21 minutes at tt instead of 15). The same deck at ff reads 0.146 LSB at the default gmin and 0.026 LSB at 1e-15 on the schematic, with top_ratio unchanged at 0.881. On the drawn and extracted array it reads 0.023 LSB (CI run of 2026-12-25).
 
-The figure that is left is close to the solver's own error. With the deck unchanged, gear integration gave 0.009 LSB at reltol 1e-4 and 0.008 LSB at 1e-5, and trapezoidal integration with a 100 ns step limit gave 0.034 LSB. The row holds with a wide margin whichever figure is right. The signed drifts that the deck now prints are not converged, so the model's droop rate must not be fitted to them before the deck is made to converge.
+The figure that is left is close to the solver's own error. With the deck unchanged, on the schematic at ff, gear integration gave 0.009 LSB at reltol 1e-4 and 0.008 LSB at 1e-5, and trapezoidal integration with a 100 ns step limit gave 0.034 LSB. The row holds with a wide margin whichever figure is right. The signed drifts that the deck now prints are not converged, so the model's droop rate must not be fitted to them before the deck is made to converge.
 
 ## State ring at gate level in ngspice
 
