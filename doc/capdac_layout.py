@@ -13,7 +13,7 @@ GDS = "build/layout/capdac.gds"
 PNG = "doc/capdac_layout.png"
 
 # met2, met3, capm, via3, met4 and the pin labels
-SHOWN = {(69, 20), (70, 20), (89, 44), (70, 44), (71, 20), (71, 44), (69, 5), (70, 5), (71, 5)}
+SHOWN = {(69, 20), (70, 20), (89, 44), (70, 44), (71, 20), (69, 5), (70, 5), (71, 5)}
 
 if not os.path.exists(GDS):
     raise SystemExit(f"{GDS} is missing, run make layout first")
