@@ -7,7 +7,7 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists layout check test signoff adc crossings clean
+.PHONY: all netlists layout check test signoff adc crossings datasheet clean
 
 all: netlists layout logic
 
@@ -57,6 +57,11 @@ $(CROSSING_BENCHES:%=crossings-%): crossings-%: all
 	  grep -h '^row ' $$run.log || echo "$* $$corner $${vdd}V $${temp}C: no row printed, see $$run.log"; \
 	done; \
 	exit $$status
+
+# DATASHEET PLOTS
+# Outside CI, after signoff run on signoff/lastbit.toml. Needs matplotlib.
+datasheet:
+	$(PYTHON) doc/datasheet_plots.py
 
 # TESTS
 test: all logic-test

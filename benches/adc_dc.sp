@@ -19,17 +19,18 @@ rcm cmsrc vcm 10k
 * INPUT
 * Codes 16 50 85 127 128 171 205 240, each held from mid-way through the conversion before its own
 vinsrc insrc 0 pwl(0 {16.5*lsb}
-+ 0.5m {16.5*lsb} 0.501m {50.5*lsb}
-+ 1.5m {50.5*lsb} 1.501m {85.5*lsb}
-+ 2.5m {85.5*lsb} 2.501m {127.5*lsb}
-+ 3.5m {127.5*lsb} 3.501m {128.5*lsb}
-+ 4.5m {128.5*lsb} 4.501m {171.5*lsb}
-+ 5.5m {171.5*lsb} 5.501m {205.5*lsb}
-+ 6.5m {205.5*lsb} 6.501m {240.5*lsb})
++ 0.7m {16.5*lsb} 0.701m {50.5*lsb}
++ 1.7m {50.5*lsb} 1.701m {85.5*lsb}
++ 2.7m {85.5*lsb} 2.701m {127.5*lsb}
++ 3.7m {127.5*lsb} 3.701m {128.5*lsb}
++ 4.7m {128.5*lsb} 4.701m {171.5*lsb}
++ 5.7m {171.5*lsb} 5.701m {205.5*lsb}
++ 6.7m {205.5*lsb} 6.701m {240.5*lsb})
 rin insrc vin 1k
 
 * CLOCK AND RESET
-* The first rising edge (50 us) enters cycle 0 of the first conversion, so reset ends in the cycle before
+* rst_n rises 30 us before the first rising edge (50 us). The logic's synchroniser releases at the second edge,
+* so the third (250 us) enters cycle 0 of the first conversion.
 vclksrc clksrc 0 pulse(0 {vdd} 50u 20n 20n 49.98u 100u)
 rclk clksrc clk 100
 vrstsrc rstsrc 0 pwl(0 0 20u 0 20.02u {vdd})
@@ -49,8 +50,8 @@ cdata0 data0 0 5f
 cready ready 0 5f
 
 .control
-save v(data7) v(data6) v(data5) v(data4) v(data3) v(data2) v(data1) v(data0) v(ready) v(vdd) v(xdut.track) v(xdut.xana.top) v(xdut.xana.ref)
-tran 1u 8.06m
+save v(data7) v(data6) v(data5) v(data4) v(data3) v(data2) v(data1) v(data0) v(ready) v(vdd) v(xdut.track) v(xdut.strobe) v(xdut.xana.top) v(xdut.xana.ref)
+tran 1u 8.26m
 
 * codes
 linearize
@@ -75,12 +76,16 @@ if complete
   let codes_wrong = mean(code ne expected) * length(code)
   let error = code - expected
   let error_lsb = vecmax(abs(error - mean(error)))
-  let last = floor(8.03m / step + 0.5)
+  let last = floor(8.23m / step + 0.5)
   let top_last_mv = 1000 * (v(xdut.xana.top)[last] - v(xdut.xana.ref)[last])
   print codes_wrong error_lsb top_last_mv
 else
   echo track or ready missing: no figure
 end
+
+* WAVEFORMS FOR THE DATASHEET
+let top_mv = 1000 * (v(xdut.xana.top) - v(xdut.xana.ref))
+wrdata adc_dc_wave.txt top_mv v(xdut.strobe)
 .endc
 
 .end

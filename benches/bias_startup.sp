@@ -21,6 +21,10 @@ save i(vsupply) i(vdrain) v(vdd) v(xdut.start)
 * uic keeps every node at 0 V, so the run starts from a dead core.
 tran 1u 5m uic
 
+* WAVEFORMS FOR THE DATASHEET
+let tail_wave_na = -1e9 * i(vdrain)
+wrdata bias_startup_wave.txt v(vdd) tail_wave_na
+
 * FINAL VALUES
 meas tran tail_final avg i(vdrain) from=4.8m to=5m
 meas tran supply_final avg i(vsupply) from=4.8m to=5m

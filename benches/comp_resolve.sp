@@ -44,6 +44,10 @@ cout out 0 5f
 save v(out) v(strobe) v(vdd) v(inp) v(inn) v(xdut.t) i(vprobe)
 tran 0.1u 1m
 
+* WAVEFORMS FOR THE DATASHEET
+let input_mv = 1000 * (v(inn) - v(inp))
+wrdata comp_resolve_wave.txt v(strobe) v(out) input_mv
+
 meas tran vdd_level find v(vdd) at=5u
 let half = vdd_level / 2
 

@@ -44,6 +44,10 @@ ccomphigh comp_high 0 5f
 
 .control
 save v(xlow.top) v(xlow.ref) v(xhigh.top) v(xhigh.ref) v(vref)
+
+* The drift is a few microvolts on 2.6 pF. At the default reltol the integration alone moved it by up to
+* 0.05 LSB, and the trapezoidal and gear rules disagreed in sign, so the hold runs gear at reltol 1e-6.
+option method=gear reltol=1e-6
 tran 1u 1.25m
 
 * differential drift over 1 ms, both read with the latch in reset

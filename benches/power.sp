@@ -20,10 +20,11 @@ vcmsrc cmsrc 0 {vcm}
 rcm cmsrc vcm 10k
 
 * INPUT: codes 85, 170 and 42
-vinsrc insrc 0 pwl(0 {85.5*lsb} 0.5m {85.5*lsb} 0.501m {170.5*lsb} 1.5m {170.5*lsb} 1.501m {42.5*lsb})
+vinsrc insrc 0 pwl(0 {85.5*lsb} 0.7m {85.5*lsb} 0.701m {170.5*lsb} 1.7m {170.5*lsb} 1.701m {42.5*lsb})
 rin insrc vin 1k
 
 * CLOCK AND RESET
+* The logic's synchroniser releases at the second rising edge, so the first conversion starts at 250 us.
 vclksrc clksrc 0 pulse(0 {vdd} 50u 20n 20n 49.98u 100u)
 rclk clksrc clk 100
 vrstsrc rstsrc 0 pwl(0 0 20u 0 20.02u {vdd})
@@ -44,19 +45,19 @@ cready ready 0 5f
 
 .control
 save v(data7) v(data6) v(data5) v(data4) v(data3) v(data2) v(data1) v(data0) v(ready) v(vdd) v(supply) v(refsrc) v(cmsrc) i(vsupply) i(vrefsrc) i(vcmsrc) @m.xdut.xana.xcmp.xmtail1.msky130_fd_pr__nfet_01v8[id] @m.xdut.xana.xcmp.xmtail2.msky130_fd_pr__nfet_01v8[id] @m.xdut.xana.xcmp.xmtail3.msky130_fd_pr__nfet_01v8[id]
-tran 1u 3.06m
+tran 1u 3.26m
 
 * energy from every bench source over the last two conversions
 let power_vdd = -v(supply) * i(vsupply)
 let power_vref = -v(refsrc) * i(vrefsrc)
 let power_vcm = -v(cmsrc) * i(vcmsrc)
-meas tran energy_vdd integ power_vdd from=1.05m to=3.05m
-meas tran energy_vref integ power_vref from=1.05m to=3.05m
-meas tran energy_vcm integ power_vcm from=1.05m to=3.05m
+meas tran energy_vdd integ power_vdd from=1.25m to=3.25m
+meas tran energy_vref integ power_vref from=1.25m to=3.25m
+meas tran energy_vcm integ power_vcm from=1.25m to=3.25m
 * tail current while the comparator is in reset, in the high half of cycle 9 (strobe low)
-meas tran tail1 avg @m.xdut.xana.xcmp.xmtail1.msky130_fd_pr__nfet_01v8[id] from=1.96m to=1.99m
-meas tran tail2 avg @m.xdut.xana.xcmp.xmtail2.msky130_fd_pr__nfet_01v8[id] from=1.96m to=1.99m
-meas tran tail3 avg @m.xdut.xana.xcmp.xmtail3.msky130_fd_pr__nfet_01v8[id] from=1.96m to=1.99m
+meas tran tail1 avg @m.xdut.xana.xcmp.xmtail1.msky130_fd_pr__nfet_01v8[id] from=2.16m to=2.19m
+meas tran tail2 avg @m.xdut.xana.xcmp.xmtail2.msky130_fd_pr__nfet_01v8[id] from=2.16m to=2.19m
+meas tran tail3 avg @m.xdut.xana.xcmp.xmtail3.msky130_fd_pr__nfet_01v8[id] from=2.16m to=2.19m
 let tail_na = 1e9 * (tail1 + tail2 + tail3)
 let total_nw = 1e9 * (energy_vdd + energy_vref + energy_vcm) / 2m
 let vref_nw = 1e9 * energy_vref / 2m

@@ -26,7 +26,7 @@ The plan was reviewed before any design work by reviewers who had only the speci
      - Two swapped bit lines could not move dnl if the model took its weights from the capdac alone, so that planted fault would go uncaught.
      - high
      - The model takes its weights through adc_analog, one dac input at a time, and the swap is planted between the dac pins and the bpswitch inputs.
-     - The planted fault with fails = "spec:dnl", which lands with the model (pending).
+     - The planted fault ``dac_bit_swap`` (dac5 and dac4 exchanged between the pins and their switches), with fails = "spec:dnl".
    * - 4
      - With the kit's latch-based gate, track enabled by state 0 pulses in cycle 1, after the MSB trial is set, and every code reads 128. A ring reset into state 0 skips the first sample, and code 16 reads 255.
      - high
@@ -66,7 +66,7 @@ The plan was reviewed before any design work by reviewers who had only the speci
      - If the model takes each bit weight by stepping that bit alone from vcm, bit 7 moves the top plate by about 110 mV. A 4 % change of the pair's gate capacitance over that swing reads as half an LSB of MSB error, which a real conversion, deciding near vcm, never sees.
      - medium
      - The weight characterisation samples vin at each bit's nominal weight and then applies the bit, so the top plate returns near vcm, and the weight comes from vin and the small residue.
-     - dnl and model_agreement, when the model lands (pending).
+     - The model's characterisation (``model/characterise.py``) runs the weights bench inside model_linearity and model_match at each corner, so dnl and model_agreement rest on weights taken this way.
 
 Review of the plan for the drawn array and the model
 ----------------------------------------------------
@@ -90,13 +90,13 @@ A second review read the specification, the plan for the drawn array and the mod
    * - 13
      - A model that adds droop as one signless drift gives a false DNL of about 0.1 LSB at 127/128, because the real leakage follows the top plate's distance from vcm and changes sign.
      - medium
-     - The droop deck prints the signed drift at vin = 0 and 250 mV and the held distance from ref. The model will use a rate in proportion to v_top - v_ref.
-     - droop prints drift_low_lsb, drift_high_lsb, held_low_mv and held_high_mv. dnl and model_agreement when the model lands (pending).
+     - The droop deck prints the signed drift at vin = 0 and 250 mV and the held distance from ref. The model uses a rate in proportion to v_top - v_ref, fitted through zero to both.
+     - droop prints drift_low_lsb, drift_high_lsb, held_low_mv and held_high_mv, and its hold now runs gear at reltol 1e-6 so that the drifts are the leakage and not the solver (design notes). The characterisation fits the rate at each corner for dnl and model_agreement.
    * - 14
      - comp_offset prints the trip point as top - ref at which the output falls. A model that adds it with the other sign doubles the offset's effect instead of cancelling it.
      - low
      - The model decides comp = 1 when v_top - v_ref < v_offset.
-     - A model test in which a trip point of one top-plate LSB moves every code-centre input up by one code, when the model lands (pending).
+     - ``tests/test_model.py``: a trip point of one top-plate LSB moves every code-centre input up by one code, and minus one LSB moves them down.
    * - 15
      - The crossings set corners of transistors only. Low MIM capacitance against slow, cold transistors and high capacitance against fast, hot transistors at low supply were never run.
      - low
@@ -125,13 +125,13 @@ One reviewer ran the landed benches and decks of its own on internal nodes at tt
    * - 17
      - rst_n reaches the ring's flops directly. A release inside their recovery window can free state 0 and not state 9, so track pulses again under the MSB trial, or the reverse.
      - low
-     - A two-flop reset synchroniser on clk that asserts at once and releases on the clock. Not built yet.
-     - The logic reset test, which releases rst_n at several phases of the clock (pending).
+     - A two-flop reset synchroniser on clk that asserts at once and releases on the clock.
+     - The logic reset test in logic_bench, which releases rst_n at several phases of the clock and checks each first conversion.
    * - 18
      - The error budget has no noise term. The comparator's .noise estimate gives 92 to 132 uV rms over its integration time and kT/C of both arrays adds 64 uV, so 0.13 to 0.17 LSB rms that the silent transistors never show.
      - low
-     - The model adds a seeded Gaussian of the .noise estimate plus kT/C, and the datasheet gives it as an estimate. Not built yet.
-     - model_linearity and model_match with noise on (pending).
+     - The model adds a seeded Gaussian of the comparator's .noise estimate at each decision, and draws the kT/C of both arrays once a conversion when track falls. The datasheet gives both as estimates.
+     - model_linearity and model_match with noise on. ``benches/comp_noise.sp`` gives the estimate at each corner inside the characterisation.
 
 Other repairs from the review of the first release:
 
@@ -145,6 +145,9 @@ Other repairs from the review of the first release:
    * - The switch cells were typed out by a script with a label on every pin, so their signal path could not be followed on the drawing.
      - bpswitch and tpswitch are drawn in xschem with wires on their signal path and the reasons for their sizes beside the devices. The script is gone.
      - The netlists before and after were compared once, device by device, and adc_dc and comp_resolve were run at tt.
+   * - The comparator and bias schematics held devices and net labels but no wires, so their signal path could not be followed on the drawing.
+     - Both are drawn with wires: the comparator's pair, tail, transfer gates, precharge and latch in two mirrored columns, then the inverters and the NOR latch, and the bias's beta-multiplier loop with its resistor, mirror and start-up. The bias resistor is placed as two instances (one strip and the other 23) so that its middle net can be wired. Devices, sizes and nodes are unchanged.
+     - The netlists before and after were compared once, device by device with node names, and comp_resolve and bias_startup were run at tt.
    * - adc_dc and power each carried their own loop that reads the data bits into codes.
      - One include file, ``benches/codes.inc``, reads and prints the codes for both decks.
      - adc_dc and power at tt print the same figures as before.

@@ -15,6 +15,8 @@ module sar_logic (
 );
 
     logic       clock;          // clk after its buffer
+    logic [1:0] reset_sync;
+    logic       reset_n;        // rst_n released on the clock
     logic [9:0] state;          // one-hot, bit k is cycle k
     logic [7:0] sar;
     logic       strobe_clock;
@@ -27,19 +29,31 @@ module sar_logic (
         .X (clock)
     );
 
-    // STATE RING
-    // Reset lands in cycle 9 so that the first edge enters cycle 0 with track armed.
-    // Cycle 0 starts only when cycles 0 to 8 are all idle, so a lost or doubled bit clears within one conversion.
+    // RESET SYNCHRONISER
+    // rst_n asserts at once but is released through two flops, so every register and the strobe gate leave reset
+    // on the same edge. Released straight into the ring, a release inside the recovery window could free state 0
+    // and not state 9.
     always_ff @(posedge clock or negedge rst_n)
         if (!rst_n)
+            reset_sync <= '0;
+        else
+            reset_sync <= {reset_sync[0], 1'b1};
+
+    assign reset_n = reset_sync[1];
+
+    // STATE RING
+    // Reset lands in cycle 9, so the first edge after the release enters cycle 0 with track armed.
+    // Cycle 0 starts only when cycles 0 to 8 are all idle, so a lost or doubled bit clears within one conversion.
+    always_ff @(posedge clock or negedge reset_n)
+        if (!reset_n)
             state <= 10'b10_0000_0000;
         else
             state <= {state[8:0], ~|state[8:0]};
 
     // SUCCESSIVE APPROXIMATION
     // In cycle k (1 to 8) bit 8-k is on trial. The edge that leaves the cycle keeps or clears it and sets the next trial.
-    always_ff @(posedge clock or negedge rst_n)
-        if (!rst_n)
+    always_ff @(posedge clock or negedge reset_n)
+        if (!reset_n)
             sar <= '0;
         else if (state[9])
             sar <= '0;
@@ -54,8 +68,8 @@ module sar_logic (
                 end
 
     // OUTPUT REGISTER
-    always_ff @(posedge clock or negedge rst_n)
-        if (!rst_n) begin
+    always_ff @(posedge clock or negedge reset_n)
+        if (!reset_n) begin
             data  <= '0;
             ready <= 1'b0;
         end else begin
@@ -71,7 +85,7 @@ module sar_logic (
     // track and strobe must come from latch-based gates, because an AND with clk glitches where the state changes.
     // The strobe latch is held open through reset, since it would otherwise stay unknown until the first high phase.
     assign deciding     = |state[8:1];
-    assign strobe_clock = ~clock & rst_n;
+    assign strobe_clock = ~clock & reset_n;
 
     sky130_fd_sc_hd__dlclkp_1 track_gate (
         .CLK  (clock),

@@ -7,7 +7,7 @@ ICARUS := iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=\#1 $(addprefix -l ,$(KIT_HD
 LOGIC_SMOKE := $(LOGIC_DIR)/smoke
 ROOT_PATHS := sed -e 's|$$ROOT|$(CURDIR)|g' -e 's|$$PDK_ROOT|$(PDK_ROOT)|g'
 
-.PHONY: logic logic-test logic-smoke
+.PHONY: logic logic-test logic-smoke logic-bench logic-flow
 
 # LOGIC
 logic: $(LOGIC_DIR)/sar_logic.vvp $(LOGIC_DIR)/sar_logic_gates.v $(LOGIC_DIR)/sar_logic_gates.spice
@@ -62,3 +62,11 @@ $(LOGIC_SMOKE)/logic_smoke.log: $(LOGIC_SMOKE)/logic_smoke.sp $(LOGIC_SMOKE)/.sp
 $(LOGIC_SMOKE)/logic_gates_smoke.log: $(LOGIC_SMOKE)/logic_gates_smoke.sp $(LOGIC_SMOKE)/.spiceinit spice/adc_gates.spice tests/cases/adc_analog_standin.spice tests/cases/logic_smoke_checks.inc logic
 	cd $(@D) && /usr/bin/time -f 'wall_seconds = %e' ngspice -b $(<F) > $(@F).part 2>&1 || { cat $(@F).part; exit 1; }
 	@mv $@.part $@; grep -E '^(code|track|ready|strobe|sample|smoke|wall)' $@; grep -q '^smoke_errors = 0$$' $@
+
+# BENCH AND FLOW
+# The commands of the logic_bench and logic_flow benches, run into build/logic_bench and build/logic_flow.
+logic-bench:
+	$(PYTHON) benches/logic_bench.py
+
+logic-flow:
+	$(PYTHON) syn/logic_flow.py

@@ -20,7 +20,7 @@ vcmsrc vcm 0 {vcm}
 
 * INPUT
 * Codes 16 127 128, each set in cycle 9 of the conversion before
-vinsrc insrc 0 pwl(0 {16.5*lsb} 1.0m {16.5*lsb} 1.001m {127.5*lsb} 2.0m {127.5*lsb} 2.001m {128.5*lsb})
+vinsrc insrc 0 pwl(0 {16.5*lsb} 1.2m {16.5*lsb} 1.201m {127.5*lsb} 2.2m {127.5*lsb} 2.201m {128.5*lsb})
 rin insrc vin 1k
 
 * CLOCK AND RESET
@@ -43,7 +43,7 @@ cdata0 data0 0 5f
 cready ready 0 5f
 
 .control
-let stop_time = 3.15m
+let stop_time = 3.35m
 let conversions = 3
 let expected = vector(3)
 let expected[0] = 16

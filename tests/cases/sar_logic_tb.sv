@@ -85,7 +85,8 @@ module sar_logic_tb;
 
     initial begin
         // RESET
-        // Released in the low half before the first rising edge, as adc_dc does.
+        // Released in the low half before the first rising edge, as adc_dc does. The synchroniser frees the
+        // registers at the second edge, so the third enters cycle 0.
         #1 rst_n = 1'b0;
         #10_000;
         expect_equal("ready in reset", ready, 0);
@@ -95,7 +96,8 @@ module sar_logic_tb;
         checking = 1'b1;
 
         // FIRST CONVERSION
-        @(posedge clk) #(SETTLE);
+        repeat (3) @(posedge clk);
+        #(SETTLE);
         expect_equal("track armed by reset", track, 1);
         foreach (codes[i])
             convert(codes[i]);
@@ -109,7 +111,8 @@ module sar_logic_tb;
         expect_equal("sample in mid reset", sample, 0);
         expect_equal("dac in mid reset", dac, 0);
         @(negedge clk) #10_000 rst_n = 1'b1;
-        @(posedge clk) #(SETTLE);
+        repeat (3) @(posedge clk);
+        #(SETTLE);
         convert(16);
 
         if (errors != 0)

@@ -1,0 +1,164 @@
+"""Parameters of the real-number model at one corner, from the project's block benches.
+
+Each bench deck runs as it is, with the corner's header and the cells that signoff hands to the command.
+"""
+
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+BENCHES = ROOT / "benches"
+CORNER_PARAMETERS = ("vdd", "vref")
+DROOP_HOLD_S = 1e-3
+ERROR = re.compile(r"^\s*(error\b|fatal\b)|simulation\(s\) aborted|timestep too small|no such command|"
+                   r"undefined parameter|unable to open|is not a valid|too (few|many) parameters", re.I)
+FAILED_MEASURE = re.compile(r"^\s*(?:error: measure\s+\S+|\.?meas\w*\s+\w+\s+\S+.*failed!)", re.I)
+VALUE = re.compile(r"^\s*(?:[a-z]+\d+\.)?([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
+
+
+class CharacterisationError(RuntimeError):
+    pass
+
+
+def environment(name):
+    value = os.environ.get(name)
+    if not value:
+        raise CharacterisationError(f"{name} is not set: run this through a signoff command bench")
+    return value
+
+
+# DECKS
+def deck_body(path, folder, top=True):
+    """The deck with the project's files read in, less its title, .end and the cell netlists that signoff supplies."""
+    lines = path.read_text().split("\n")[1 if top else 0:]
+    body = []
+    for line in lines:
+        include = re.match(r"\s*\.include\s+(\S+)", line, re.I)
+        if include:
+            target = (path.parent / include[1]).resolve()
+            if "build/xschem" not in str(target):
+                body.append(deck_body(target, folder, top=False))
+            continue
+        if re.match(r"\s*\.param\s", line, re.I):
+            for name in CORNER_PARAMETERS:
+                line = re.sub(rf"\s{name}\s*=\s*\S+", "", line)
+            if not line.split()[1:]:
+                continue
+        elif re.match(r"\s*\.end\s*$", line, re.I):
+            continue
+        body.append(cosim_links(line, folder))
+    return "\n".join(body)
+
+
+def cosim_links(line, folder):
+    """ngspice lowers the case of a path in sim_args, so each logic image is linked into the run folder."""
+    def link(match):
+        target = ROOT / match[1]
+        if not target.is_file():
+            raise CharacterisationError(f"no {target}: run make logic")
+        folder.mkdir(parents=True, exist_ok=True)
+        place = folder / target.name.lower()
+        place.unlink(missing_ok=True)
+        place.symlink_to(target)
+        return f'"./{place.name}"'
+    return re.sub(r'"\$ROOT/([^"]+)"', link, line)
+
+
+def simulate(name, deck, folder):
+    """Run one deck at the corner and return its printed figures. Any error stops the characterisation."""
+    folder.mkdir(parents=True, exist_ok=True)
+    text = "\n".join([f"lastbit model characterisation: {name}", deck,
+                      f".include {environment('SIGNOFF_HEADER')}", f".include {environment('SIGNOFF_NETLIST')}", ".end", ""])
+    (folder / f"{name}.sp").write_text(text)
+    log = folder / f"{name}.log"
+    with open(log, "w") as output:
+        done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=output, stderr=subprocess.STDOUT)
+    printed = log.read_text(errors="replace")
+    errors = [line.strip() for line in printed.split("\n") if ERROR.search(line) or FAILED_MEASURE.match(line)]
+    if done.returncode != 0 or errors:
+        raise CharacterisationError(f"{name}: ngspice failed ({errors[0] if errors else f'exit {done.returncode}'}), see {log}")
+    figures = {}
+    for line in printed.split("\n"):
+        match = VALUE.match(line)
+        if match:
+            try:
+                figures[match[1].lower()] = float(match[2])
+            except ValueError:
+                pass
+    return figures
+
+
+def need(figures, bench, *names):
+    missing = [name for name in names if name not in figures or not math.isfinite(figures[name])]
+    if missing:
+        raise CharacterisationError(f"{bench} printed no {', '.join(missing)}")
+    return [figures[name] for name in names]
+
+
+# BLOCKS
+def weights(folder):
+    """Bit weights in fF and the top plate's parasitic capacitance, through adc_analog."""
+    figures = simulate("weights", deck_body(BENCHES / "weights.sp", folder), folder)
+    units = need(figures, "weights", *(f"w{bit}" for bit in range(9)))
+    c_bits, c_parasitic, ratio = need(figures, "weights", "c_bits_ff", "c_parasitic_ff", "top_ratio")
+    return {**{f"weight_ff_{bit}": c_bits * unit / 256 for bit, unit in enumerate(units)},
+            "c_parasitic_ff": c_parasitic}, ratio
+
+
+def offset(folder):
+    """The comparator's trip point, top - ref, from its own binary search."""
+    figures = simulate("comp_offset", deck_body(BENCHES / "comp_offset.sp", folder), folder)
+    (offset_mv,) = need(figures, "comp_offset", "offset_mv")
+    return offset_mv * 1e-3
+
+
+def droop(folder, vref):
+    """Rate of a droop in proportion to top - ref, fitted through zero to the two signed drifts."""
+    figures = simulate("droop", deck_body(BENCHES / "droop.sp", folder), folder)
+    drifts_lsb = need(figures, "droop", "drift_low_lsb", "drift_high_lsb")
+    held_mv = need(figures, "droop", "held_low_mv", "held_high_mv")
+    (ratio,) = need(figures, "droop", "top_ratio")
+    lsb = ratio * vref / 256
+    drifts = [drift * lsb for drift in drifts_lsb]
+    held = [level * 1e-3 for level in held_mv]
+    rate = -sum(d * h for d, h in zip(drifts, held)) / (sum(h * h for h in held) * DROOP_HOLD_S)
+    return rate, drifts_lsb
+
+
+def noise(folder):
+    """The comparator's input noise over its integration time, a .noise estimate."""
+    figures = simulate("comp_noise", deck_body(BENCHES / "comp_noise.sp", folder), folder)
+    (noise_uv,) = need(figures, "comp_noise", "noise_uv")
+    return noise_uv * 1e-6
+
+
+# ALL OF THEM
+def characterise(folder):
+    folder = Path(folder)
+    vref = float(environment("SIGNOFF_VREF"))
+    parameters, ratio = weights(folder / "weights")
+    parameters["offset_v"] = offset(folder / "comp_offset")
+    parameters["droop_rate"], drifts = droop(folder / "droop", vref)
+    parameters["noise_v"] = noise(folder / "comp_noise")
+    parameters["temp_c"] = float(environment("SIGNOFF_TEMP"))
+    parameters["seed"] = int(os.environ.get("SIGNOFF_SEED") or 1)
+    path = folder / "model.params"
+    path.write_text("".join(f"{name} {value:.9g}\n" for name, value in parameters.items()))
+    summary = {"model_top_ratio": ratio, "model_offset_mv": parameters["offset_v"] * 1e3,
+               "model_droop_rate": parameters["droop_rate"], "model_drift_low_lsb": drifts[0],
+               "model_drift_high_lsb": drifts[1], "model_noise_uv": parameters["noise_v"] * 1e6}
+    return path, summary
+
+
+if __name__ == "__main__":
+    try:
+        path, summary = characterise(Path(environment("SIGNOFF_DIR")) / "characterisation")
+    except CharacterisationError as error:
+        sys.exit(f"characterisation: {error}")
+    for name, value in summary.items():
+        print(f"{name} = {value:.6g}")
+    print(f"parameters in {path}")

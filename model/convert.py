@@ -1,0 +1,48 @@
+"""Conversions through the RTL and the real-number model in Icarus."""
+
+import os
+import subprocess
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+KIT_VERILOG = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "sky130A/libs.ref/sky130_fd_sc_hd/verilog"
+SOURCES = [ROOT / "benches/model_codes.sv", ROOT / "rtl/sar_logic.sv", ROOT / "model/adc_model.sv"]
+
+
+class ConversionError(RuntimeError):
+    pass
+
+
+def run(command, log, folder):
+    with open(log, "w") as output:
+        done = subprocess.run(command, cwd=folder, stdout=output, stderr=subprocess.STDOUT)
+    text = Path(log).read_text(errors="replace")
+    if done.returncode != 0 or "FATAL" in text or "ERROR" in text:
+        raise ConversionError(f"{command[0]} failed, see {log}")
+    return text
+
+
+def convert(parameters, inputs, vref, folder):
+    """Codes of the model for each input in volts, one conversion each, in order."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    for library in ("primitives.v", "sky130_fd_sc_hd.v"):
+        if not (KIT_VERILOG / library).is_file():
+            raise ConversionError(f"no kit cell models at {KIT_VERILOG / library}")
+
+    # COMPILE
+    image = folder / "model_codes.vvp"
+    run(["iverilog", "-g2012", "-DFUNCTIONAL", "-DUNIT_DELAY=#1", "-l", str(KIT_VERILOG / "primitives.v"),
+         "-l", str(KIT_VERILOG / "sky130_fd_sc_hd.v"), "-s", "model_codes", "-o", str(image), *map(str, SOURCES)],
+        folder / "iverilog.log", folder)
+
+    # CONVERT
+    (folder / "inputs.txt").write_text("".join(f"{level:.12g}\n" for level in inputs))
+    codes_path = folder / "codes.txt"
+    codes_path.unlink(missing_ok=True)
+    text = run(["vvp", "-n", str(image), f"+model={Path(parameters).resolve()}", "+inputs=inputs.txt",
+                "+codes=codes.txt", f"+vref={vref:.12g}"], folder / "vvp.log", folder)
+    codes = [int(line) for line in codes_path.read_text().split()] if codes_path.exists() else []
+    if f"conversions = {len(inputs)}" not in text or len(codes) != len(inputs):
+        raise ConversionError(f"{len(codes)} codes for {len(inputs)} inputs, see {folder / 'vvp.log'}")
+    return codes

@@ -1,0 +1,5 @@
+# Repair after the tree is built, with propagated clocks from the design's own SDC.
+set ::clock_tree_built 1
+read_sdc $::env(LOGIC_SDC)
+repair_timing_helper
+detailed_placement

@@ -34,7 +34,21 @@ The droop bench first read 0.256 LSB at ff against the 0.25 LSB limit. With the 
 
 Fix: both sign-off configurations set gmin = 1e-15 beside reltol = 1e-4. adc_dc and power still converge there (power now takes 21 minutes at tt instead of 15). The same deck at ff reads 0.146 LSB at the default gmin and 0.026 LSB at 1e-15 on the schematic, with top_ratio unchanged at 0.881. On the drawn and extracted array it reads 0.023 LSB (CI run of 2026-12-25).
 
-The figure that is left is close to the solver's own error. With the deck unchanged, on the schematic at ff, gear integration gave 0.009 LSB at reltol 1e-4 and 0.008 LSB at 1e-5, and trapezoidal integration with a 100 ns step limit gave 0.034 LSB. The row holds with a wide margin whichever figure is right. The signed drifts that the deck now prints are not converged, so the model's droop rate must not be fitted to them before the deck is made to converge.
+The figure that is left is close to the solver's own error. With the deck unchanged, on the schematic at ff, gear integration gave 0.009 LSB at reltol 1e-4 and 0.008 LSB at 1e-5, and trapezoidal integration with a 100 ns step limit gave 0.034 LSB. The row holds with a wide margin whichever figure is right. The signed drifts that the deck printed were not converged, so the model's droop rate could not be fitted to them.
+
+We then ran the deck on the extracted array at ff with the integration settings below (one run each, outside CI, each printing both signed drifts):
+
+| Integration | drift_low_lsb | drift_high_lsb | Run time |
+|---|---|---|---|
+| trapezoidal, reltol 1e-4 (the deck as it was) | -0.0197 | +0.0230 | 46 s |
+| trapezoidal, reltol 1e-4, 200 ns step limit | -0.0302 | +0.0494 | 57 s |
+| gear, reltol 1e-4 | -0.0085 | +0.0078 | 42 s |
+| gear, reltol 1e-5 | -0.0033 | +0.0070 | 50 s |
+| gear, reltol 1e-6 | -0.0001 | +0.0027 | 88 s |
+| gear, reltol 1e-5, chgtol 1e-18, vntol 1e-9, abstol 1e-16 | -0.0001 | +0.0008 | 184 s |
+| gear, reltol 1e-6, chgtol 1e-18, vntol 1e-9, abstol 1e-16 | -0.0002 | +0.0002 | 359 s |
+
+The real drift over one conversion at ff is below 0.003 LSB, and everything above that was the integration. Fix: the droop deck runs the hold with gear at reltol 1e-6, which leaves under 0.003 LSB of error for twice the run time. The row now reads the leakage and not the solver, and the model's droop rate is fitted to these drifts. At this size the droop term cannot move a code in the model.
 
 ## State ring at gate level in ngspice
 
