@@ -1,5 +1,3 @@
-"""Code-density ramp through the real-number model, characterised at this corner."""
-
 import os
 import subprocess
 import sys

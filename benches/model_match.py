@@ -1,5 +1,3 @@
-"""Codes of the real-number model against the whole ADC on transistors, on the eight DC inputs of adc_dc."""
-
 import sys
 from pathlib import Path
 

@@ -1,5 +1,3 @@
-"""Plots of the datasheet, from the run folders of `signoff run signoff/lastbit.toml`."""
-
 import argparse
 import sys
 from pathlib import Path
@@ -109,7 +107,7 @@ def conversion(run):
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser(description="Plots of the datasheet from the run folders of signoff run signoff/lastbit.toml.")
     parser.add_argument("--run", default=str(ROOT / "build/signoff/lastbit"), help="signoff's output folder of lastbit")
     run = Path(parser.parse_args().run)
     linearity(run)

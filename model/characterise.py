@@ -1,8 +1,3 @@
-"""Parameters of the real-number model at one corner, from the project's block benches.
-
-Each bench deck runs as it is, with the corner's header and the cells that signoff hands to the command.
-"""
-
 import math
 import os
 import re
@@ -150,7 +145,7 @@ def characterise(folder):
     path.write_text("".join(f"{name} {value:.9g}\n" for name, value in parameters.items()))
     summary = {"model_top_ratio": ratio, "model_offset_mv": parameters["offset_v"] * 1e3,
                "model_droop_rate": parameters["droop_rate"], "model_drift_low_lsb": drifts[0],
-               "model_drift_high_lsb": drifts[1], "model_noise_uv": parameters["noise_v"] * 1e6}
+               "model_drift_high_lsb": drifts[1], "model_noise_estimate_uv": parameters["noise_v"] * 1e6}
     return path, summary
 
 

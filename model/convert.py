@@ -1,5 +1,3 @@
-"""Conversions through the RTL and the real-number model in Icarus."""
-
 import os
 import subprocess
 from pathlib import Path
@@ -24,7 +22,7 @@ def run(command, log, folder):
 
 def convert(parameters, inputs, vref, folder):
     """Codes of the model for each input in volts, one conversion each, in order."""
-    folder = Path(folder)
+    folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     for library in ("primitives.v", "sky130_fd_sc_hd.v"):
         if not (KIT_VERILOG / library).is_file():

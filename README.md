@@ -16,7 +16,7 @@ The comparator's second input floats on a second capdac, sampled from vcm by a s
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` in a clean clone on 2026-12-25 (the run recorded under "CI"), which runs `signoff run` on `signoff/capdac.toml` and `signoff/lastbit.toml`. The capacitor array is drawn and extracted (capacitance only), and both arrays of adc_analog are that extracted netlist in every bench. The switches, comparator, bias and logic are schematics (xschem netlists with estimated wire loads, the logic as kit cells in the power bench). Nothing comes from the model yet. The verdict of `signoff/lastbit.toml` is SIGNOFF OPEN, because the model and logic rows have no bench yet and the top-plate parasitic row is missed. Both stand in `signoff/pending`. `signoff/capdac.toml` ends SIGNOFF PASS.
+Every figure below comes from one run of `.ci/run` in a clean clone on 2026-12-25 (the run recorded under "CI"), which runs `signoff run` on `signoff/capdac.toml` and `signoff/lastbit.toml`. The capacitor array is drawn and extracted (capacitance only), and both arrays of adc_analog are that extracted netlist in every bench. The switches, comparator, bias and logic are schematics (xschem netlists with estimated wire loads, the logic as RTL through d_cosim or as kit cells in the power bench). DNL and INL come from the real-number model, characterised at each corner inside the same run. `signoff/capdac.toml` ends SIGNOFF PASS. `signoff/lastbit.toml` ends SIGNOFF OPEN, because the top-plate parasitic row of our own is missed, and that row stands in `signoff/pending`. Every row of the specification is met. The datasheet (`doc/datasheet.md`) gives the same figures with their margins and plots.
 
 | Row (the specification's limit) | Result | Worst case | From |
 |---|---|---|---|
@@ -24,13 +24,44 @@ Every figure below comes from one run of `.ci/run` in a clean clone on 2026-12-2
 | Largest error after mean removal, every corner (2 LSB) | 0 LSB | tt, ss, ff | extracted array, other blocks schematic |
 | The same under mismatch, 5 seeds at each corner (2 LSB) | 0 LSB in all 15 samples | every sample | extracted array, other blocks schematic |
 | Comparator resolves +/-0.49 mV (40 us) | 6.3 us | ss (3.4 us at ff) | schematic, inputs held on the extracted array |
-| Comparator offset at 3 sigma, 30 seeds (6 mV) | -3.3 mV and +2.9 mV | tt | schematic, inputs held on the extracted array |
-| Top-plate droop over one conversion, ff, 70 C (0.25 LSB) | 0.023 LSB in both configurations | ff | extracted array with the schematic switch and comparator |
+| Comparator offset at 3 sigma, 30 seeds (6 mV) | -2.3 mV and +2.6 mV | tt | schematic, inputs held on the extracted array |
+| Top-plate droop over one conversion, ff, 70 C (0.25 LSB) | 0.0027 LSB in both configurations | ff | extracted array with the schematic switch and comparator |
 | Bias within 5 % after a 100 us supply ramp (2 ms) | 0.090 ms | ss | schematic |
-| Total power, typical, 1 kS/s, logic as kit cells (500 nW, stretch 250 nW) | 126 nW (vdd, vref and vcm together), all three codes right, tail 75.0 nA | tt | extracted array, other blocks schematic |
-| DNL, INL, model agreement, logic bench and flow | not built | | |
+| Total power, typical, 1 kS/s, logic as kit cells (500 nW, stretch 250 nW) | 127 nW, all three codes right, tail 75.0 nA | tt | extracted array, other blocks schematic |
+| DNL from a code-density ramp (0.5 LSB) | 0.11 / 0.11 / 0.13 LSB | ff | model, at tt / ss / ff |
+| INL from a code-density ramp (stretch 0.25 LSB) | 0.11 / 0.12 / 0.15 LSB | ff | model, at tt / ss / ff |
+| Model against transistors on the eight inputs (1 LSB) | 0 LSB | tt, ss, ff | model, and the whole ADC with the extracted array |
+| Logic bench failures and unknown outputs after reset (0) | 0 and 0 | 468 conversions, 100 reset releases | RTL around the model in Icarus |
+| Routing violations after the stock flow (0) | 0 | | OpenROAD flow on sky130hd |
+| Worst setup and hold slack with a 5 % derate (0 ns) | 49993 ns and 0.209 ns | setup at slow, hold at fast Liberty | routed logic, OpenSTA |
 
-Under mismatch the codes move together by up to one code with the comparator's offset, and the mean removal takes that out. The power bench prints a figure only when its three codes are right and the comparator tail is within 20 % of 75 nA. Of the 126 nW, the vref source delivers 0.16 nW and vcm 0.03 nW.
+Under mismatch the eight codes move together with the comparator's offset, by +2, -1 and -3 codes in three of the five seeds at every corner, and the mean removal takes that out. The power bench prints a figure only when its three codes are right and the comparator tail is within 20 % of 75 nA. No Liberty below 1.28 V ships for sky130_fd_sc_hd, so the slow timing corner is the lowest that does (ss, 1.28 V, -40 C). The offset figure moved from -3.3 / +2.9 mV in the last release to -2.3 / +2.6 mV when the comparator was redrawn with wires. The netlist holds the same devices, sizes and nodes, but in another order, so the same 30 seeds draw other values for each device.
+
+### Real-number model
+
+`model/adc_model.sv` converts with the same RTL as the transistors. At each trial it takes
+
+    top - ref = (sum of w_k * v_bot_k - vin_sampled * sum of w_k) / (C_array + C_parasitic) + v_droop + v_ktc
+
+and decides comp = 1 when top - ref plus the comparator's noise lies below the comparator's trip point. vin is sampled when track falls. The droop follows d(top - ref)/dt = -droop_rate * (top - ref), and the kT/C of both arrays is drawn once a conversion. Each of model_linearity and model_match characterises the blocks at its own corner through `model/characterise.py`, which runs the project's own decks with the corner's header and cells: the weights through adc_analog (weights), the trip point from the comparator's binary search (comp_offset), the droop rate fitted through zero to the two signed drifts (droop), and the comparator's noise from `.noise` (comp_noise, an estimate).
+
+| Parameter (model_linearity's characterisation) | tt | ss | ff |
+|---|---|---|---|
+| Array, sum of the nine weights | 2437.0 fF | 2947.5 fF | 1994.6 fF |
+| Top plate besides the bottom plates | 263.3 fF | 260.9 fF | 266.3 fF |
+| Trip point, top - ref | -5.9 uV | -5.9 uV | +5.9 uV |
+| Signed drifts at vin = 0 and 250 mV over 1 ms | -0.0022 / +0.0026 LSB | -0.0006 / +0.0020 LSB | -0.0001 / +0.0027 LSB |
+| Droop rate | 0.019 /s | 0.010 /s | 0.011 /s |
+| Comparator noise a decision (.noise estimate) | 88 uV rms | 82 uV rms | 99 uV rms |
+| kT/C of both arrays | 55 uV rms | 49 uV rms | 65 uV rms |
+
+The trip point is at the search's resolution of 11.7 uV. The drifts are below 0.003 LSB, which is also the solver's error at the deck's settings, so their sign carries no information and the droop term moves no code. `tests/test_model.py` shows that a trip point of one top-plate LSB moves every code-centre input up by one code, and minus one LSB moves them down. The model's ramp reads 0.086 LSB of DNL at code 127 when its noise and kT/C are set to zero (one run outside CI on the tt parameters above), which is the step error of the 127/128 carry in the extracted array.
+
+### Conversion logic
+
+rst_n asserts at once and is released through a two-flop synchroniser on clk, so every register leaves reset on one edge. The first conversion enters cycle 0 at the third rising edge after rst_n rises. The logic bench (`benches/logic_bench.sv`) runs the RTL around the model with ideal weights, no trip point, droop or comparator noise, and kT/C at 27 C. It converts every code centre, both ends and inputs beyond them, and the 127/128 carry in both directions, checking each code and the cycle sequence. Its reset test holds rst_n low from time zero with the clock running, watches every output for unknowns, and then releases rst_n at ten phases of the clock (0, +/-0.5, +/-1, +1.5 and +/-10 ns and +/-25 us around the rising and falling edges), each followed by a checked first conversion. Icarus models no recovery window, so the test shows that every register leaves reset on the same edge at every phase, not the split release itself. The planted polarity fault (the SAR keeps the MSB on the inverted comparator output) gave 15764 failures.
+
+The flow script (`syn/logic_flow.py`) runs the stock OpenROAD flow on sky130hd with CORNERS = slow fast and a hold margin, then times the routed netlist with OpenSTA at the slow and the fast Liberty in turn with a 5 % derate. The stock flow replaces the RTL's clock buffer with its own clock tree, so the routed netlist is not the Yosys netlist that the power bench simulates.
 
 ### Capacitor array
 
@@ -57,8 +88,6 @@ The weights bench takes each bit's weight through adc_analog on the extracted ar
 
 The top-plate parasitic row is our own, from the plan's budget, and is missed by 11 to 16 fF. About 216 fF of the top plate's load is the comparator's input gate and the switch. The step share that the budget exists for stays at 0.882 at ff. The design notes record the layouts tried.
 
-The droop deck also prints signed drifts for the model of the next release. At ff they are -0.020 LSB with the top plate held 106 mV above ref (vin = 0) and +0.023 LSB held 107 mV below it (vin = 250 mV). These figures are near the solver's own error (see the design notes) and are not yet fit for a droop rate.
-
 Other figures of the same run:
 
 | Figure | Value |
@@ -66,7 +95,7 @@ Other figures of the same run:
 | Comparator tail drain-source voltage at ss, 1.1 V, 0 C, top plate at vcm -/+ 0.12 V | 147 mV / 247 mV |
 | Bias tail replica current, tt / ss / ff | 75 / 60 / 100 nA |
 
-The crossings of supply, temperature and passives against transistors were run outside CI, on the schematic and again on the extracted array, and every row holds at each of them, as the Crossings note records.
+The crossings of supply, temperature and passives against transistors were run outside CI in the last release, on the schematic and again on the extracted array, and every row held at each of them, as the Crossings note records. They were not run again after the reset synchroniser and the converged droop hold.
 
 ## Changes from the published design
 
@@ -90,6 +119,9 @@ The crossings of supply, temperature and passives against transistors were run o
 | `make layout` | Runs `layout/capdac.tcl` in Magic, which prints the array's common-centroid map and each bit's centroid and writes `build/layout/capdac.gds` |
 | `make adc` | The main job: adc_dc at the typical corner, printing the eight codes and the error |
 | `make -j4 crossings` | Outside CI: bias_startup, comp_resolve, droop and adc_dc at the five crossings, logs in `build/crossings/` (about 9 minutes) |
+| `make logic-bench` | The self-checking logic bench and reset test around the model, in Icarus |
+| `make logic-flow` | The conversion logic through the stock OpenROAD flow on sky130hd, then OpenSTA at the slow and fast Liberty |
+| `make datasheet` | Outside CI, after `signoff run signoff/lastbit.toml`: the datasheet's plots from the run folders (needs matplotlib) |
 | `make check` | The test command: the build, pytest, `signoff run` on each configuration in `signoff/`, then the open items in `signoff/pending` |
 
 `.ci/run` installs what the test command uses and calls `make check`. `klayout -zz -r doc/capdac_layout.py` remakes `doc/capdac_layout.png` after `make layout`.
@@ -104,9 +136,11 @@ The crossings of supply, temperature and passives against transistors were run o
 | Magic | Draws the capacitor array, and extracts it for LVS and the benches (through signoff) |
 | Netgen | LVS (through signoff) |
 | KLayout | DRC (through signoff) and the layout plot |
-| Icarus Verilog | The RTL through d_cosim |
+| Icarus Verilog | The RTL through d_cosim, the real-number model and the logic bench |
+| OpenROAD flow scripts (`$FLOW_HOME`) and OpenSTA | Place and route of the logic on sky130hd, and its timing at the slow and fast Liberty |
 | Yosys | Synthesis to sky130_fd_sc_hd |
-| Python 3 with numpy and pytest | Scripts and their tests |
+| Python 3 with numpy and pytest | Scripts and their tests, the model's characterisation and the linearity code |
+| matplotlib | The datasheet's plots, outside CI |
 | SKY130 PDK (sky130A) in `$PDK_ROOT` | Device models, Magic and KLayout set-up, and standard cells |
 
 ## Layout of the sources
@@ -115,13 +149,14 @@ The crossings of supply, temperature and passives against transistors were run o
 |---|---|
 | `xschem/` | Leaf cells: capdac, bpswitch, tpswitch, comparator, bias, with symbols. `capdac.py` types out `capdac.sch`, and `symbol.py` types out the box symbols of capdac, bpswitch, tpswitch and comparator |
 | `spice/` | Hand-written levels above the leaves: adc_analog, adc (logic through d_cosim) and adc_gates (logic as kit cells) |
-| `rtl/`, `syn/` | The conversion logic and its synthesis |
-| `scripts/` | `gates_to_spice.py`, which types the mapped netlist out as SPICE |
-| `benches/` | Plain ngspice decks, one per bench |
+| `rtl/`, `syn/` | The conversion logic, its synthesis and its flow script (`logic_flow.py` with the flow's configuration, SDC and timing script) |
+| `model/` | The real-number model (`adc_model.sv`), its characterisation at a corner (`characterise.py`), the Icarus run that converts a list of inputs (`convert.py`) and the ideal parameters of the logic bench (`ideal.params`) |
+| `scripts/` | `gates_to_spice.py`, which types the mapped netlist out as SPICE, and `linearity.py`, which gives DNL and INL from a code-density record |
+| `benches/` | Plain ngspice decks, one per bench, the command benches of the model (`model_linearity.py`, `model_match.py` with `model_codes.sv`) and the logic bench (`logic_bench.py` with `logic_bench.sv`) |
 | `signoff/` | The sign-off configurations (`lastbit.toml` for the ADC, `capdac.toml` for the drawn array), the locked limits and the open items. `crossings/corners.toml` adds the crossings and is run only by `make crossings` |
 | `tests/` | pytest tests, test inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `layout/` | `capdac.tcl`, the Magic script that draws the capacitor array |
-| `doc/` | The design review, the design notes, the crossings, and the layout plot with `capdac_layout.py`, which makes it |
+| `doc/` | The datasheet with its plots and `datasheet_plots.py`, which makes them, the design review, the design notes, the crossings, and the layout plot with `capdac_layout.py`, which makes it |
 
 ## Capacitor array layout
 

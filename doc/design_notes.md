@@ -48,7 +48,7 @@ We then ran the deck on the extracted array at ff with the integration settings 
 | gear, reltol 1e-5, chgtol 1e-18, vntol 1e-9, abstol 1e-16 | -0.0001 | +0.0008 | 184 s |
 | gear, reltol 1e-6, chgtol 1e-18, vntol 1e-9, abstol 1e-16 | -0.0002 | +0.0002 | 359 s |
 
-The real drift over one conversion at ff is below 0.003 LSB, and everything above that was the integration. Fix: the droop deck runs the hold with gear at reltol 1e-6, which leaves under 0.003 LSB of error for twice the run time. The row now reads the leakage and not the solver, and the model's droop rate is fitted to these drifts. At this size the droop term cannot move a code in the model.
+The real drift over one conversion at ff is below 0.003 LSB, and everything above that was the integration. Fix: the droop deck runs the hold with gear at reltol 1e-6, which leaves under 0.003 LSB of error for twice the run time. The row now reads the leakage and not the solver, 0.0027 LSB at ff in both configurations in the clean-clone CI run that the README records, and the model's droop rate is fitted to these drifts. At this size the droop term cannot move a code in the model.
 
 ## State ring at gate level in ngspice
 
@@ -85,3 +85,19 @@ The plan gives the top plate 250 fF besides the bottom plates, the comparator's 
 | 0.34 um straps from half-way across the gap below the first core row | 266.3 fF | 0.882 |
 
 The array's own share is now 48 fF, almost all of it the straps' fringe to the substrate, which every column needs. The row stays open in the pending list. The step share that the budget protects stays at 0.882 at ff.
+
+## Comparator noise estimate
+
+The first `.noise` run on the comparator, with strobe low and both plates held on vcm, gave about 960 nV/rtHz at the input. About 96 % of it came from the precharge PMOS (M3 and M4), which carry the pair's current in that state and are off while the latch integrates. With the plates floating instead, the operating point left them at 0.317 V with 20 mV across the tail, which is no state of a conversion.
+
+Fix: the deck keeps track high and strobe low for the operating point and sums only the pair's and the tail's own contributions (ngspice's per-device output noise), referred to the input by the gain at 1 kHz. The switches' noise is left out, because it is the kT/C that the model draws once a conversion. The integration time is taken from a transient in the same deck, from the strobe to where the latch nodes' common-mode fall rate has halved. There the pair's drains reach its tail and the latch starts to regenerate (2.5 us at tt).
+
+## Real-number model in Icarus 13
+
+- A `case` on a `string` inside a task compiled, but every comparison failed at run time with "operand width mismatch". The parameter reader compares names with `==` in an if chain.
+- `$isunknown` returned unknown for fully known vectors, so every decision came out unknown. The model tests `^vector === 1'bx` instead.
+- A reset held low from time zero as the initial value of rst_n never makes a falling edge, so the asynchronous reset never fires. The model's benches start rst_n unknown and drive it low 1 ns later.
+
+## Planted bias fault after the redraw
+
+The first CI run after the bias schematic was drawn with wires stopped with an error in the fault check, because the patch of the bias start-up fault still changed the label that the old drawing had on the kick device's drain. The drain now reaches vbn by a wire. The patch replaces that wire with a label on vp, which netlists as the same fault (M6's drain on vp), and bias_startup at tt then printed no settling time, as before.
