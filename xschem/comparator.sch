@@ -16,7 +16,7 @@ of injected charge} -440 160 0 0 0.2 0.2 {}
 T {drain precharge: the pair keeps its 75 nA between strobes, so its sources and drains never
 collapse onto the held top plate} -440 230 0 0 0.2 0.2 {}
 T {INPUT PAIR AND TAIL} -440 310 0 0 0.4 0.4 {}
-T {pair: 60 um2 of lvt for 0.7 mV sigma each. At ss, 1.1 V, 0 C its 0.40 V of VGS leaves the tail 0.15 V.} -440 360 0 0 0.2 0.2 {}
+T {pair: 48 um2 of lvt, about 0.8 mV sigma each. L = 4 keeps its gate, most of the top plate's parasitic, inside the 250 fF budget. At ss, 1.1 V, 0 C the tail keeps 0.15 V.} -440 360 0 0 0.2 0.2 {}
 T {tail: three copies of the bias diode for 75 nA, separate instances so each draws its own
 mismatch and the power bench can read their currents} -440 490 0 0 0.2 0.2 {}
 T {BUFFERS} 1160 -200 0 0 0.4 0.4 {}
@@ -226,9 +226,9 @@ C {lab_pin.sym} 960 200 0 1 {name=l25 lab=vdd}
 C {lab_pin.sym} 930 250 0 0 {name=l26 lab=vdd}
 C {lab_pin.sym} 1030 250 0 1 {name=l27 lab=strobe}
 C {lab_wire.sym} 880 300 0 0 {name=l28 lab=d2}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 380 360 0 0 {name=M1 L=5 W=12 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 380 360 0 0 {name=M1 L=4 W=12 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 430 360 0 1 {name=l29 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 820 360 0 1 {name=M2 L=5 W=12 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 820 360 0 1 {name=M2 L=4 W=12 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 770 360 0 0 {name=l30 lab=vss}
 C {lab_wire.sym} 530 440 0 0 {name=l31 lab=t}
 C {sky130_fd_pr/nfet_01v8.sym} 440 500 0 0 {name=Mtail1 L=4 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}

@@ -108,7 +108,7 @@ The crossings of supply, temperature and passives against transistors were run o
 | A 75 nA current source, not described | Beta-multiplier bias with res_high_po and a start-up that turns itself off | The IP must bias itself. res_xhigh_po loses its temperature coefficient in ngspice |
 | Four bench clocks | One 10 kHz clock, phases made by the logic | One clock pin, and the phases cannot drift apart |
 | Custom flip-flops | SystemVerilog on sky130_fd_sc_hd | Kit cells, synthesised by Yosys |
-| PMOS input pair 0.81/0.81 um | nfet_01v8_lvt pair of 12/5 um, latch devices of 5/5 um | pfet_01v8 needs about 0.9 V of VSG at 37.5 nA and 0 C, so no PMOS pair fits under 1.1 V at this vcm, and pfet_01v8_lvt matches three times worse |
+| PMOS input pair 0.81/0.81 um | nfet_01v8_lvt pair of 12/4 um, latch devices of 5/5 um | pfet_01v8 needs about 0.9 V of VSG at 37.5 nA and 0 C, so no PMOS pair fits under 1.1 V at this vcm, and pfet_01v8_lvt matches three times worse. L = 4 rather than 5 keeps the top plate inside its 250 fF budget |
 | SR latch on the latch nodes | One inverter on each latch node, then a NOR latch | NAND inputs loaded the latch nodes unequally after each decision and gave 2.7 mV of hysteresis |
 
 ## Use

@@ -84,7 +84,9 @@ The plan gives the top plate 250 fF besides the bottom plates, the comparator's 
 | 0.34 um straps from the first core row | about 264.8 fF (268.3 fF less the 3.5 fF that the extraction lost, bench not run) | not run |
 | 0.34 um straps from half-way across the gap below the first core row | 266.3 fF | 0.882 |
 
-The array's own share is now 48 fF, almost all of it the straps' fringe to the substrate, which every column needs. The row stays open in the pending list. The step share that the budget protects stays at 0.882 at ff.
+The array's own share is now 48 fF, almost all of it the straps' fringe to the substrate, which every column needs. The step share that the budget protects stayed at 0.882 at ff.
+
+An operating point of the comparator at ff, with strobe low and both inputs at vcm, gave 221 fF of gate capacitance (cgg) on one device of the input pair, so nearly all of the load outside the array is the pair's gate. The offset row then read -2.3 / +2.6 mV at 3 sigma against 6 mV, which leaves room for a smaller pair. Fix: the pair's length goes from 5 to 4 um (60 to 48 um2). The weights bench at ff read 221 fF and top_ratio 0.900, comp_offset (30 seeds at tt) -2.6 / +2.9 mV, and comp_resolve at ss 6.0 us with 151 mV across the tail (one run each, outside CI, before the change was taken). The shorter pair also sits deeper in weak inversion, which gives the tail a few more millivolts at ss.
 
 ## Comparator noise estimate
 
