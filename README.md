@@ -16,26 +16,27 @@ The comparator's second input floats on a second capdac, sampled from vcm by a s
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` in a clean clone on 2026-12-25 (the run recorded under "CI"), which runs `signoff run` on `signoff/capdac.toml` and `signoff/lastbit.toml`. The capacitor array is drawn and extracted (capacitance only), and both arrays of adc_analog are that extracted netlist in every bench. The switches, comparator, bias and logic are schematics (xschem netlists with estimated wire loads, the logic as RTL through d_cosim or as kit cells in the power bench). DNL and INL come from the real-number model, characterised at each corner inside the same run. `signoff/capdac.toml` ends SIGNOFF PASS. `signoff/lastbit.toml` ends SIGNOFF OPEN, because the top-plate parasitic row of our own is missed, and that row stands in `signoff/pending`. Every row of the specification is met. The datasheet (`doc/datasheet.md`) gives the same figures with their margins and plots.
+Every figure below comes from one run of `.ci/run` in a clean clone on 2026-12-25 (the run recorded under "CI"), which runs `signoff run` on `signoff/capdac.toml` and `signoff/lastbit.toml`. The capacitor array is drawn and extracted (capacitance only), and both arrays of adc_analog are that extracted netlist in every bench. The switches, comparator, bias and logic are schematics (xschem netlists with estimated wire loads, the logic as RTL through d_cosim or as kit cells in the power bench). DNL and INL come from the real-number model, characterised at each corner inside the same run. `signoff/capdac.toml` ends SIGNOFF PASS. `signoff/lastbit.toml` ends SIGNOFF PASS as well. Every row of the specification and of our own configuration is met, and `signoff/pending` is empty. The datasheet (`doc/datasheet.md`) gives the same figures with their margins and plots.
 
 | Row (the specification's limit) | Result | Worst case | From |
 |---|---|---|---|
 | Codes wrong at eight code centres, typical (0) | 0 (16, 50, 85, 127, 128, 171, 205, 240 all exact) | tt | extracted array, other blocks schematic |
 | Largest error after mean removal, every corner (2 LSB) | 0 LSB | tt, ss, ff | extracted array, other blocks schematic |
-| The same under mismatch, 5 seeds at each corner (2 LSB) | 0 LSB in all 15 samples | every sample | extracted array, other blocks schematic |
-| Comparator resolves +/-0.49 mV (40 us) | 6.3 us | ss (3.4 us at ff) | schematic, inputs held on the extracted array |
-| Comparator offset at 3 sigma, 30 seeds (6 mV) | -2.3 mV and +2.6 mV | tt | schematic, inputs held on the extracted array |
-| Top-plate droop over one conversion, ff, 70 C (0.25 LSB) | 0.0027 LSB in both configurations | ff | extracted array with the schematic switch and comparator |
+| The same under mismatch, 5 seeds at each corner (2 LSB) | 0.625 LSB | tt, seed 4 (0.5 LSB at ss, seed 4) | extracted array, other blocks schematic |
+| Comparator resolves +/-0.49 mV (40 us) | 6.0 us | ss (4.6 us at tt, 3.3 us at ff) | schematic, inputs held on the extracted array |
+| Comparator offset at 3 sigma, 30 seeds (6 mV) | -2.6 mV and +2.9 mV (sigma 0.92 mV) | tt | schematic, inputs held on the extracted array |
+| Top-plate droop over one conversion, ff, 70 C (0.25 LSB) | 0.0023 LSB in both configurations | ff | extracted array with the schematic switch and comparator |
 | Bias within 5 % after a 100 us supply ramp (2 ms) | 0.090 ms | ss | schematic |
-| Total power, typical, 1 kS/s, logic as kit cells (500 nW, stretch 250 nW) | 127 nW, all three codes right, tail 75.0 nA | tt | extracted array, other blocks schematic |
-| DNL from a code-density ramp (0.5 LSB) | 0.11 / 0.11 / 0.13 LSB | ff | model, at tt / ss / ff |
-| INL from a code-density ramp (stretch 0.25 LSB) | 0.11 / 0.12 / 0.15 LSB | ff | model, at tt / ss / ff |
+| Total power, typical, 1 kS/s, logic as kit cells (500 nW, stretch 250 nW) | 126 nW, all three codes right, tail 75.0 nA | tt | extracted array, other blocks schematic |
+| DNL from a code-density ramp (0.5 LSB) | 0.10 / 0.11 / 0.12 LSB | ff | model, at tt / ss / ff |
+| INL from a code-density ramp (stretch 0.25 LSB) | 0.13 / 0.12 / 0.15 LSB | ff | model, at tt / ss / ff |
 | Model against transistors on the eight inputs (1 LSB) | 0 LSB | tt, ss, ff | model, and the whole ADC with the extracted array |
 | Logic bench failures and unknown outputs after reset (0) | 0 and 0 | 468 conversions, 100 reset releases | RTL around the model in Icarus |
 | Routing violations after the stock flow (0) | 0 | | OpenROAD flow on sky130hd |
 | Worst setup and hold slack with a 5 % derate (0 ns) | 49993 ns and 0.209 ns | setup at slow, hold at fast Liberty | routed logic, OpenSTA |
+| Top-plate capacitance besides the bottom plates, our own row from the plan's budget (250 fF) | 221 fF | ff (219 fF at tt, 217 fF at ss) | extracted array, schematic comparator and switch |
 
-Under mismatch the eight codes move together with the comparator's offset, by +2, -1 and -3 codes in three of the five seeds at every corner, and the mean removal takes that out. The power bench prints a figure only when its three codes are right and the comparator tail is within 20 % of 75 nA. No Liberty below 1.28 V ships for sky130_fd_sc_hd, so the slow timing corner is the lowest that does (ss, 1.28 V, -40 C). The offset figure moved from -3.3 / +2.9 mV in the last release to -2.3 / +2.6 mV when the comparator was redrawn with wires. The netlist holds the same devices, sizes and nodes, but in another order, so the same 30 seeds draw other values for each device.
+Under mismatch the eight codes move together with the comparator's offset, by +2, -2 and -4 codes in three of the five seeds at every corner, and the mean removal takes that out. In seed 4 one code of the eight moves one code less than the rest at tt and ss, which leaves 0.625 and 0.5 LSB after the mean is removed. The power bench prints a figure only when its three codes are right and the comparator tail is within 20 % of 75 nA. No Liberty below 1.28 V ships for sky130_fd_sc_hd, so the slow timing corner is the lowest that does (ss, 1.28 V, -40 C). The offset figure moved from -3.3 / +2.9 mV in the last release to -2.3 / +2.6 mV when the comparator was redrawn with wires (the CI run before the pair was shortened). The netlist holds the same devices, sizes and nodes, but in another order, so the same 30 seeds draw other values for each device. The shorter pair (12/4 um instead of 12/5 um) then gave -2.6 / +2.9 mV and took the top plate from 266 fF to 221 fF at ff, inside the plan's 250 fF, as the design notes record.
 
 ### Real-number model
 
@@ -48,12 +49,12 @@ and decides comp = 1 when top - ref plus the comparator's noise lies below the c
 | Parameter (model_linearity's characterisation) | tt | ss | ff |
 |---|---|---|---|
 | Array, sum of the nine weights | 2437.0 fF | 2947.5 fF | 1994.6 fF |
-| Top plate besides the bottom plates | 263.3 fF | 260.9 fF | 266.3 fF |
-| Trip point, top - ref | -5.9 uV | -5.9 uV | +5.9 uV |
-| Signed drifts at vin = 0 and 250 mV over 1 ms | -0.0022 / +0.0026 LSB | -0.0006 / +0.0020 LSB | -0.0001 / +0.0027 LSB |
-| Droop rate | 0.019 /s | 0.010 /s | 0.011 /s |
-| Comparator noise a decision (.noise estimate) | 88 uV rms | 82 uV rms | 99 uV rms |
-| kT/C of both arrays | 55 uV rms | 49 uV rms | 65 uV rms |
+| Top plate besides the bottom plates | 218.7 fF | 216.8 fF | 221.2 fF |
+| Trip point, top - ref | +5.9 uV | -5.9 uV | +5.9 uV |
+| Signed drifts at vin = 0 and 250 mV over 1 ms | -0.0009 / +0.0025 LSB | 0.0000 / +0.0014 LSB | -0.0007 / +0.0023 LSB |
+| Droop rate | 0.013 /s | 0.006 /s | 0.012 /s |
+| Comparator noise a decision (.noise estimate) | 86 uV rms | 80 uV rms | 98 uV rms |
+| kT/C of both arrays | 56 uV rms | 49 uV rms | 65 uV rms |
 
 The trip point is at the search's resolution of 11.7 uV. The drifts are below 0.003 LSB, which is also the solver's error at the deck's settings, so their sign carries no information and the droop term moves no code. `tests/test_model.py` shows that a trip point of one top-plate LSB moves every code-centre input up by one code, and minus one LSB moves them down. The model's ramp reads 0.086 LSB of DNL at code 127 when its noise and kT/C are set to zero (one run outside CI on the tt parameters above), which is the step error of the 127/128 carry in the extracted array.
 
@@ -82,20 +83,20 @@ The weights bench takes each bit's weight through adc_analog on the extracted ar
 | w1 / w0 (terminating unit) | 1.003 / 1.003 | 1.003 / 1.003 | 1.004 / 1.004 |
 | Step error at 63/64 and 191/192 | -0.005 LSB | -0.004 LSB | -0.006 LSB |
 | Step error at 127/128 | -0.082 LSB | -0.068 LSB | -0.100 LSB |
-| Top-plate capacitance besides the bottom plates, comparator gate included (plan's budget 250 fF) | 263 fF | 261 fF | 266 fF, missed |
+| Top-plate capacitance besides the bottom plates, comparator gate included (plan's budget 250 fF) | 219 fF | 217 fF | 221 fF |
 | Of that, the array's own straps and wiring | 48 fF | 48 fF | 48 fF |
-| Share of each step that reaches the comparator (top_ratio) | 0.902 | 0.919 | 0.882 |
+| Share of each step that reaches the comparator (top_ratio) | 0.918 | 0.931 | 0.900 |
 
-The top-plate parasitic row is our own, from the plan's budget, and is missed by 11 to 16 fF. About 216 fF of the top plate's load is the comparator's input gate and the switch. The step share that the budget exists for stays at 0.882 at ff. The design notes record the layouts tried.
+The top-plate parasitic row is our own, from the plan's budget. Nearly all of the load outside the array is the comparator's input gate. Three layouts of the array's straps left it at 266 fF at ff, and the pair at 12/4 um instead of 12/5 um met it, as the design notes record.
 
 Other figures of the same run:
 
 | Figure | Value |
 |---|---|
-| Comparator tail drain-source voltage at ss, 1.1 V, 0 C, top plate at vcm -/+ 0.12 V | 147 mV / 247 mV |
+| Comparator tail drain-source voltage at ss, 1.1 V, 0 C, top plate at vcm -/+ 0.12 V | 151 mV / 251 mV |
 | Bias tail replica current, tt / ss / ff | 75 / 60 / 100 nA |
 
-The crossings of supply, temperature and passives against transistors were run outside CI in the last release, on the schematic and again on the extracted array, and every row held at each of them, as the Crossings note records. They were not run again after the reset synchroniser and the converged droop hold.
+The crossings of supply, temperature and passives against transistors were run outside CI on the schematic, on the extracted array and again on the design of this release, and every row holds at each of them, as the Crossings note records. Droop peaks at ff, 1.1 V, 70 C with 0.112 LSB, where the top-plate switch's pfet has its least reverse gate bias.
 
 ## Changes from the published design
 
@@ -168,12 +169,19 @@ Columns pair up around a channel of met2 lines, one line for each net in the pai
 
 ## CI
 
-The figures above come from one run of `.ci/run` in a clean clone beside the shared folder, with an empty HOME, on an 8-core machine (2026-12-25). It took 23 min 49 s and exited 0. `signoff/capdac.toml` ended SIGNOFF PASS and `signoff/lastbit.toml` SIGNOFF OPEN. Both planted faults were caught: the bias start-up fault (the start-up's kick device drains into the mirror gate line) turned bias_startup from met to failed, and the layout fault made LVS fail.
+The figures above come from one run of `.ci/run` in a clean clone beside the shared folder, with an empty HOME, on an 8-core machine (2026-12-25). It took 34 min 56 s and exited 0. `signoff/capdac.toml` and `signoff/lastbit.toml` both ended SIGNOFF PASS, and `signoff/pending` was empty. All four planted faults were caught:
+
+| Fault | Caught by |
+|---|---|
+| The bias start-up's kick device drains into the mirror gate line | bias_startup gives no settling time |
+| One unit of bit 6 wired to bit 5 in the layout script | LVS |
+| dac5 and dac4 exchanged between the adc_analog pins and their bottom-plate switches | dnl through the model, whose weights are taken through those pins |
+| The SAR keeps the MSB on the inverted comparator output | logic_bench failures |
 
 | Part of the run | Time |
 |---|---|
-| Build, layout and pytest | under 1 min |
-| `signoff run signoff/capdac.toml` (DRC, LVS, extraction, droop at ff, layout fault) | 36 s |
-| `signoff run signoff/lastbit.toml` (18 adc_dc runs, 30 offset searches, weights, power and the rest, 8 at a time) | 23 min |
+| Build, layout, pytest and `signoff run signoff/capdac.toml` (DRC, LVS, extraction, droop at ff, layout fault) | 2.5 min |
+| `signoff run signoff/lastbit.toml`, rows (18 adc_dc runs, 30 offset searches, six model characterisations with their ramps and transistor runs, the flow, power and the rest, 8 at a time) | 27.5 min |
+| `signoff run signoff/lastbit.toml`, faults (the three of this configuration together) | 5 min |
 
-The power bench is the long pole, at about 21 minutes. ngspice needs chgtol and trtol set tight for the kit cells, and gmin = 1e-15 for the floating top plate slowed it from 15 minutes.
+The long pole is the power bench, at 22.8 minutes, which signoff starts about 5 minutes into the rows, after the adc_dc, comparator and droop runs. ngspice needs chgtol and trtol set tight for the kit cells, gmin = 1e-15 for the floating top plate slowed it from 15 minutes, and the reset synchroniser added two clock periods to its run. The faults run after the rows, and the slowest is the swapped bit lines, which characterise and ramp the model again at every corner. On a 2-core machine CI would take well over an hour.

@@ -48,7 +48,7 @@ We then ran the deck on the extracted array at ff with the integration settings 
 | gear, reltol 1e-5, chgtol 1e-18, vntol 1e-9, abstol 1e-16 | -0.0001 | +0.0008 | 184 s |
 | gear, reltol 1e-6, chgtol 1e-18, vntol 1e-9, abstol 1e-16 | -0.0002 | +0.0002 | 359 s |
 
-The real drift over one conversion at ff is below 0.003 LSB, and everything above that was the integration. Fix: the droop deck runs the hold with gear at reltol 1e-6, which leaves under 0.003 LSB of error for twice the run time. The row now reads the leakage and not the solver, 0.0027 LSB at ff in both configurations in the clean-clone CI run that the README records, and the model's droop rate is fitted to these drifts. At this size the droop term cannot move a code in the model.
+The real drift over one conversion at ff is below 0.003 LSB, and everything above that was the integration. Fix: the droop deck runs the hold with gear at reltol 1e-6, which leaves under 0.003 LSB of error for twice the run time. The row now reads the leakage and not the solver, 0.0023 LSB at ff in both configurations in the clean-clone CI run that the README records (0.0027 LSB before the pair was shortened), and the model's droop rate is fitted to these drifts. At this size the droop term cannot move a code in the model.
 
 ## State ring at gate level in ngspice
 
