@@ -5,7 +5,13 @@ import subprocess
 import sys
 from pathlib import Path
 
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "model"))
+
+from convert import ConversionError, compile_bench  # noqa: E402
+
 FIGURES = ("failures", "reset_unknown")
+SOURCES = [ROOT / "benches/logic_bench.sv", ROOT / "rtl/sar_logic.sv", ROOT / "model/adc_model.sv"]
 
 
 def fail(message):
@@ -14,26 +20,19 @@ def fail(message):
 
 
 def main():
-    out = Path(os.environ.get("SIGNOFF_DIR") or "build/logic_bench")
-    kit = Path(os.environ.get("PDK_ROOT") or fail("PDK_ROOT is not set")) / "sky130A/libs.ref/sky130_fd_sc_hd/verilog"
+    out = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build/logic_bench").resolve()
     out.mkdir(parents=True, exist_ok=True)
-    program = out / "logic_bench.vvp"
     log = out / "logic_bench.log"
 
     # COMPILE
-    # The same kit cell models and defines as the Makefile's Icarus runs.
-    compile_command = ["iverilog", "-g2012", "-DFUNCTIONAL", "-DUNIT_DELAY=#1",
-                       "-l", str(kit / "primitives.v"), "-l", str(kit / "sky130_fd_sc_hd.v"),
-                       "-s", "logic_bench", "-o", str(program),
-                       "benches/logic_bench.sv", "rtl/sar_logic.sv", "model/adc_model.sv"]
-    compiled = subprocess.run(compile_command, capture_output=True, text=True)
-    sys.stderr.write(compiled.stdout + compiled.stderr)
-    if compiled.returncode != 0 or not program.is_file():
-        fail(f"iverilog exited with {compiled.returncode}")
+    try:
+        program = compile_bench("logic_bench", SOURCES, out)
+    except (ConversionError, OSError) as error:
+        fail(str(error))
 
     # RUN
     with open(log, "w") as stream:
-        ran = subprocess.run(["vvp", "-n", str(program), "+model=model/ideal.params"],
+        ran = subprocess.run(["vvp", "-n", str(program), f"+model={ROOT / 'model/ideal.params'}"],
                              stdout=stream, stderr=subprocess.STDOUT)
     text = log.read_text()
     for line in [line for line in text.splitlines() if line.startswith(("FAIL", "FATAL"))][:40]:

@@ -38,6 +38,8 @@ def deck_body(path, folder, top=True):
             if "build/xschem" not in str(target):
                 body.append(deck_body(target, folder, top=False))
             continue
+        # The header sets vdd and vref for the corner. A parameter defined twice can lose its last value in ngspice,
+        # so the deck's own defaults for them are dropped.
         if re.match(r"\s*\.param\s", line, re.I):
             for name in CORNER_PARAMETERS:
                 line = re.sub(rf"\s{name}\s*=\s*\S+", "", line)

@@ -20,19 +20,23 @@ def run(command, log, folder):
     return text
 
 
+def compile_bench(top, sources, folder):
+    """An Icarus image of the bench top with the RTL's kit cells, as syn/logic.mk builds its own."""
+    for library in ("primitives.v", "sky130_fd_sc_hd.v"):
+        if not (KIT_VERILOG / library).is_file():
+            raise ConversionError(f"no kit cell models at {KIT_VERILOG / library}")
+    image = folder / f"{top}.vvp"
+    run(["iverilog", "-g2012", "-DFUNCTIONAL", "-DUNIT_DELAY=#1", "-l", str(KIT_VERILOG / "primitives.v"),
+         "-l", str(KIT_VERILOG / "sky130_fd_sc_hd.v"), "-s", top, "-o", str(image), *map(str, sources)],
+        folder / "iverilog.log", folder)
+    return image
+
+
 def convert(parameters, inputs, vref, folder):
     """Codes of the model for each input in volts, one conversion each, in order."""
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
-    for library in ("primitives.v", "sky130_fd_sc_hd.v"):
-        if not (KIT_VERILOG / library).is_file():
-            raise ConversionError(f"no kit cell models at {KIT_VERILOG / library}")
-
-    # COMPILE
-    image = folder / "model_codes.vvp"
-    run(["iverilog", "-g2012", "-DFUNCTIONAL", "-DUNIT_DELAY=#1", "-l", str(KIT_VERILOG / "primitives.v"),
-         "-l", str(KIT_VERILOG / "sky130_fd_sc_hd.v"), "-s", "model_codes", "-o", str(image), *map(str, SOURCES)],
-        folder / "iverilog.log", folder)
+    image = compile_bench("model_codes", SOURCES, folder)
 
     # CONVERT
     (folder / "inputs.txt").write_text("".join(f"{level:.12g}\n" for level in inputs))

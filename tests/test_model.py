@@ -1,4 +1,3 @@
-import shutil
 import sys
 from pathlib import Path
 
@@ -13,8 +12,6 @@ VREF = 0.25
 LSB = VREF / 256
 CODES = [0, 16, 50, 85, 127, 128, 171, 205, 240, 254]
 IDEAL = ROOT / "model/ideal.params"
-
-pytestmark = pytest.mark.skipif(shutil.which("iverilog") is None, reason="needs Icarus")
 
 
 def parameters(folder, **changes):
