@@ -169,7 +169,7 @@ Columns pair up around a channel of met2 lines, one line for each net in the pai
 
 ## CI
 
-The figures above come from one run of `.ci/run` in a clean clone beside the shared folder, with an empty HOME, on an 8-core machine (2026-12-25). It took 34 min 56 s and exited 0. `signoff/capdac.toml` and `signoff/lastbit.toml` both ended SIGNOFF PASS, and `signoff/pending` was empty. All four planted faults were caught:
+The figures above come from runs of `.ci/run` in a clean clone beside the shared folder, with an empty HOME, on an 8-core machine (2026-12-25). The design was the same in the last two runs, and every figure came out the same in both. The last run, on the commit that only moved the logic bench's Icarus compile into the model's helper, took 26 min 4 s and exited 0. `signoff/capdac.toml` and `signoff/lastbit.toml` both ended SIGNOFF PASS, and `signoff/pending` was empty. All four planted faults were caught:
 
 | Fault | Caught by |
 |---|---|
@@ -180,8 +180,8 @@ The figures above come from one run of `.ci/run` in a clean clone beside the sha
 
 | Part of the run | Time |
 |---|---|
-| Build, layout, pytest and `signoff run signoff/capdac.toml` (DRC, LVS, extraction, droop at ff, layout fault) | 2.5 min |
-| `signoff run signoff/lastbit.toml`, rows (18 adc_dc runs, 30 offset searches, six model characterisations with their ramps and transistor runs, the flow, power and the rest, 8 at a time) | 27.5 min |
-| `signoff run signoff/lastbit.toml`, faults (the three of this configuration together) | 5 min |
+| Build, layout, pytest and `signoff run signoff/capdac.toml` (DRC, LVS, extraction, droop at ff, layout fault) | 1.5 min |
+| `signoff run signoff/lastbit.toml`, rows (18 adc_dc runs, 30 offset searches, six model characterisations with their ramps and transistor runs, the flow, power and the rest, 8 at a time) | 20.5 min |
+| `signoff run signoff/lastbit.toml`, faults (the three of this configuration together) | 4 min |
 
-The long pole is the power bench, at 22.8 minutes, which signoff starts about 5 minutes into the rows, after the adc_dc, comparator and droop runs. ngspice needs chgtol and trtol set tight for the kit cells, gmin = 1e-15 for the floating top plate slowed it from 15 minutes, and the reset synchroniser added two clock periods to its run. The faults run after the rows, and the slowest is the swapped bit lines, which characterise and ramp the model again at every corner. On a 2-core machine CI would take well over an hour.
+The long pole is the power bench, at 16 minutes in this run, which signoff starts about 4 minutes into the rows, after the adc_dc, comparator and droop runs. ngspice needs chgtol and trtol set tight for the kit cells, gmin = 1e-15 for the floating top plate slows it, and the reset synchroniser added two clock periods to its run. The run before it took 34 min 56 s, with the power bench at 22.8 minutes, while other simulations shared the machine. The faults run after the rows, and the slowest is the swapped bit lines, which characterise and ramp the model again at every corner. On a 2-core machine CI would take well over an hour.
