@@ -184,4 +184,4 @@ The figures above come from runs of `.ci/run` in a clean clone beside the shared
 | `signoff run signoff/lastbit.toml`, rows (18 adc_dc runs, 30 offset searches, six model characterisations with their ramps and transistor runs, the flow, power and the rest, 8 at a time) | 20.5 min |
 | `signoff run signoff/lastbit.toml`, faults (the three of this configuration together) | 4 min |
 
-The long pole is the power bench, at 16 minutes in this run, which signoff starts about 4 minutes into the rows, after the adc_dc, comparator and droop runs. ngspice needs chgtol and trtol set tight for the kit cells, gmin = 1e-15 for the floating top plate slows it, and the reset synchroniser added two clock periods to its run. The run before it took 34 min 56 s, with the power bench at 22.8 minutes, while other simulations shared the machine. The faults run after the rows, and the slowest is the swapped bit lines, which characterise and ramp the model again at every corner. On a 2-core machine CI would take well over an hour.
+The long pole is the power bench, at 16 minutes in this run, which signoff starts about 4 minutes into the rows, after the adc_dc, comparator and droop runs. ngspice needs chgtol and trtol set tight for the kit cells, gmin = 1e-15 for the floating top plate slows it, and the reset synchroniser added two clock periods to its run. The run before it, on the same design, took 34 min 56 s with the power bench at 22.8 minutes. We did not trace the difference. The faults run after the rows, and the slowest is the swapped bit lines, which characterise and ramp the model again at every corner. On a 2-core machine CI would take well over an hour.
