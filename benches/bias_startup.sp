@@ -1,4 +1,4 @@
-bias start-up after a 100 us supply ramp
+lastbit bias_startup
 
 * SUPPLY
 vsupply supply 0 pwl(0 0 100u {vdd})
@@ -37,7 +37,7 @@ print tail_na bias_na kick_vsg_mv
 
 * SETTLING AND START-UP RELEASE
 * The error crosses 5 % for the last time when the current enters the band for good.
-if tail_na > 37.5
+if tail_na gt 37.5
   let error = abs(i(vdrain)/tail_final - 1)
   meas tran t_settle when error=0.05 cross=last
   let t_settle_ms = t_settle*1e3

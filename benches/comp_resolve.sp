@@ -1,4 +1,4 @@
-lastbit comp_resolve: decisions at +/-0.49 mV on held charge, and tail headroom at the ends of the swing
+lastbit comp_resolve
 
 .param vcm=0.55 vdd=1.2
 .param overdrive=0.49m swing=0.12

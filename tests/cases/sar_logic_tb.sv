@@ -39,7 +39,7 @@ module sar_logic_tb;
             errors++;
         end
 
-    task automatic expect_equal(input string what, input int got, input int want);
+    task automatic expect_equal(input string what, input logic [31:0] got, input int want);
         if (got !== want) begin
             $display("FAIL %t %s = %0d, expected %0d", $time, what, got, want);
             errors++;

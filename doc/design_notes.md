@@ -10,7 +10,7 @@ Fix: one small inverter on each latch node, feeding a NOR latch. Both latch node
 
 ## ngspice control language
 
-- `>` and `<` inside `let`, `if` and `while` are read as file redirection. The decks use `gt`, `lt`, `eq` and `ne`.
+- `>` and `<` in a `let`, `echo` or `print` line are read as file redirection, so `let x = 2 > 1` sets x to 2 and writes a file named 1. In the condition of `if` and `while` they compare (ngspice 45, checked with a three-line deck). The decks use `gt`, `lt`, `eq` and `ne` throughout, so one form serves every line.
 - `meas ... v(a,b)` fails inside `.control` with "no such vector". The decks build the difference with `let` first.
 - `par('...')` is not available to `meas` inside `.control`. The power deck integrates vectors built with `let`.
 - There is no `sum()`. The decks use `mean(x) * length(x)`.
