@@ -103,3 +103,50 @@ Fix: the deck keeps track high and strobe low for the operating point and sums o
 ## Planted bias fault after the redraw
 
 The first CI run after the bias schematic was drawn with wires stopped with an error in the fault check, because the patch of the bias start-up fault still changed the label that the old drawing had on the kick device's drain. The drain now reaches vbn by a wire. The patch replaces that wire with a label on vp, which netlists as the same fault (M6's drain on vp), and bias_startup at tt then printed no settling time, as before.
+
+## Comparator offset in a conversion against its bench
+
+Under mismatch at tt, adc_dc moves all eight codes together by 0, +2, 0, -1.6 and -4 codes in seeds 1 to 5 (seed 4 moves five codes by -2 and three by -1). That is about 2.0 mV of sigma at the comparator, while comp_offset's 30 samples gave 0.92 mV, and the design review recorded single-strobe searches on adc_dc's draws that found less than the conversions. We looked for a term that only a conversion adds.
+
+We traced it with one-off decks outside CI, copied from the run deck of `signoff sim signoff/lastbit.toml adc_dc --corner tt --samples 5` and cut to the first conversion after reset. Each reads top - ref 0.5 us before every strobe and the decision after it. A decision with comp high puts the trip point above that strobe's top - ref, and one with comp low puts it below, so the eight decisions bracket the trip point to one top-plate LSB. To hold one block at its nominal draw, its devices used a scratch copy of the kit's wrapper in which the AGAUSS term is multiplied by zero. The call stays, so every later device keeps its draw. We checked that by reading delvto of eight devices in the comparator, the bias and the switches in each run, and only those of the held block changed.
+
+| Held at its nominal draw | Seed 2, input 127.5 LSB | Seed 5, input 16.5 LSB |
+|---|---|---|
+| nothing | +1.30 to +2.19 mV | -4.00 to -3.11 mV |
+| comparator | -0.40 to +0.41 mV | -0.45 to +0.44 mV |
+| input pair M1 and M2 only | -0.40 to +0.41 mV | -0.45 to +0.44 mV |
+| every comparator device except the pair | +1.30 to +2.19 mV | not run |
+| bias | +1.29 to +2.19 mV | not run |
+| both top-plate switches | +1.29 to +2.19 mV | -4.00 to -3.11 mV |
+| the nine bottom-plate switches | +1.29 to +2.19 mV | -4.00 to -3.11 mV |
+| both arrays | +1.30 to +2.19 mV | -4.00 to -3.11 mV |
+
+The whole term is the input pair's threshold mismatch. Every other block moves top - ref before a strobe by a few microvolts.
+
+We then searched the trip point of a single strobe on the same draws, with the logic replaced by ideal sources of its timing (reset, cycle 0, then a strobe 50 us after the bottom plates leave vin), from a fresh operating point at each step, all dac inputs low and vin near 0. Against it stand the pair's threshold difference (delvto of M2, on top, less that of M1, on ref) and the bracket from all 64 decisions of adc_dc's own run, read from its top-plate waveform and its codes.
+
+| Seed | Pair's delvto difference | Single strobe | adc_dc's 64 decisions |
+|---|---|---|---|
+| 1 | -0.23 mV | -0.28 mV | -0.41 to +0.42 mV |
+| 2 | +1.58 mV | +1.61 mV | +1.36 to +2.19 mV |
+| 3 | -0.20 mV | -0.15 mV | -0.37 to +0.38 mV |
+| 4 | -1.28 mV | -1.34 mV | -1.346 to -1.338 mV (the decisions cross by 8 uV) |
+| 5 | -3.23 mV | -3.27 mV | -3.99 to -3.14 mV |
+
+The single strobe lands inside the conversion's bracket in every seed, so a conversion adds nothing to the comparator's offset. The review's single-strobe figures (+0.11 mV for seed 2 and -2.08 mV for seed 5) did not come back on these draws, with the schematic array in place of the extracted one either (+1.64 and -3.27 mV).
+
+Cause: the two benches compared different devices. The old comp_offset placed two top-plate switches and two arrays ahead of the comparator, adc_dc places the nine bottom-plate switches, both arrays and both top-plate switches, so a seed gave the pair other thresholds in each deck. In seeds 2 and 5 the old deck's pair drew -0.05 and +0.92 mV of difference and read -0.04 and +0.94 mV. Five seeds are also a thin estimate of sigma. The kit's 5.456 mV um for nfet_01v8_lvt over 48 um2 gives 1.11 mV of sigma for the pair's difference, and seed 5 of adc_dc is a draw of 2.9 sigma.
+
+No mend was made. Nothing but the pair's own mismatch shows in a conversion, and the offset row holds it. A larger pair would lower it, but its gate is already most of the top plate's 250 fF budget.
+
+Fix in the bench: comp_offset places adc_analog before any other device and drives its pins, so it draws what adc_dc draws. Each step of its search runs cycles 0 and 1 of a conversion at the logic's timing, with 3 ns edges through 100 ohm: track high for 50 us, the bottom plates on vin for 100 us, the MSB trial, and the strobe 50 us later. The input is set near mid-scale, so the comparator sees the top plate, bottom-plate pattern and common mode of a real MSB decision. Eleven steps cover +/-13 mV of input, and the trip point is the mean of the top - ref values of the last step that read comp high and the last that read comp low. A search that never reads both prints no value. One sample takes 15 s on one thread.
+
+| Seed | comp_offset | In top-plate LSB (0.8965 mV at top_ratio 0.918) | adc_dc's mean code shift |
+|---|---|---|---|
+| 1 | -0.28 mV | -0.31 | 0 |
+| 2 | +1.60 mV | +1.79 | +2 |
+| 3 | -0.16 mV | -0.18 | 0 |
+| 4 | -1.34 mV | -1.49 | -1.6 |
+| 5 | -3.27 mV | -3.65 | -4 |
+
+The bench and adc_dc agree within 0.35 LSB in every seed. `signoff sim signoff/lastbit.toml comp_offset --corner tt --samples 30` gives a mean of -0.08 mV and a sigma of 1.18 mV, so -3.61 and +3.45 mV at 3 sigma (schematic comparator and switches, extracted arrays).
