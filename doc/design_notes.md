@@ -139,7 +139,7 @@ Cause: the two benches compared different devices. The old comp_offset placed tw
 
 No mend was made. Nothing but the pair's own mismatch shows in a conversion, and the offset row holds it. A larger pair would lower it, but its gate is already most of the top plate's 250 fF budget.
 
-Fix in the bench: comp_offset places adc_analog before any other device and drives its pins, so it draws what adc_dc draws. Each step of its search runs cycles 0 and 1 of a conversion at the logic's timing, with 3 ns edges through 100 ohm: track high for 50 us, the bottom plates on vin for 100 us, the MSB trial, and the strobe 50 us later. The input is set near mid-scale, so the comparator sees the top plate, bottom-plate pattern and common mode of a real MSB decision. Eleven steps cover +/-13 mV of input, and the trip point is the mean of the top - ref values of the last step that read comp high and the last that read comp low. A search that never reads both prints no value. One sample takes 15 s on one thread.
+Fix in the bench: comp_offset places adc_analog before any other device and drives its pins, so it draws what adc_dc draws. At seeds 2 and 5 its pair and bias devices read exactly the delvto values of adc_dc's. Each step of its search runs cycles 0 and 1 of a conversion at the logic's timing, with 3 ns edges through 100 ohm: track high for 50 us, the bottom plates on vin for 100 us, the MSB trial, and the strobe 50 us later. The input is set near mid-scale, so the comparator sees the top plate, bottom-plate pattern and common mode of a real MSB decision. Eleven steps cover +/-13 mV of input, and the trip point is the mean of the top - ref values of the last step that read comp high and the last that read comp low. A search that never reads both prints no value, which a copy with 20 mV added to ref's sampled level showed. One sample takes 15 s on one thread, and the 30 samples took 9 minutes of CPU.
 
 | Seed | comp_offset | In top-plate LSB (0.8965 mV at top_ratio 0.918) | adc_dc's mean code shift |
 |---|---|---|---|
