@@ -133,7 +133,7 @@ We then searched the trip point of a single strobe on the same draws, with the l
 | 4 | -1.28 mV | -1.34 mV | -1.346 to -1.338 mV (the decisions cross by 8 uV) |
 | 5 | -3.23 mV | -3.27 mV | -3.99 to -3.14 mV |
 
-The single strobe lands inside the conversion's bracket in every seed, so a conversion adds nothing to the comparator's offset. The review's single-strobe figures (+0.11 mV for seed 2 and -2.08 mV for seed 5) did not come back on these draws, with the schematic array in place of the extracted one either (+1.64 and -3.27 mV).
+The single strobe lands inside the conversion's bracket in every seed, so a conversion adds nothing to the comparator's offset. The review's single-strobe figures (+0.11 mV for seed 2 and -2.08 mV for seed 5) did not come back on these draws, nor with the schematic array in place of the extracted one (+1.64 and -3.27 mV).
 
 Cause: the two benches compared different devices. The old comp_offset placed two top-plate switches and two arrays ahead of the comparator, adc_dc places the nine bottom-plate switches, both arrays and both top-plate switches, so a seed gave the pair other thresholds in each deck. In seeds 2 and 5 the old deck's pair drew -0.05 and +0.92 mV of difference and read -0.04 and +0.94 mV. Five seeds are also a thin estimate of sigma. The kit's 5.456 mV um for nfet_01v8_lvt over 48 um2 gives 1.11 mV of sigma for the pair's difference, and seed 5 of adc_dc is a draw of 2.9 sigma.
 
