@@ -31,7 +31,7 @@ The plan was reviewed before any design work by reviewers who had only the speci
      - With the kit's latch-based gate, track enabled by state 0 pulses in cycle 1, after the MSB trial is set, and every code reads 128. A ring reset into state 0 skips the first sample, and code 16 reads 255.
      - high
      - track gated on clk with enable = state 9, strobe gated on the inverted clk with enable = states 1 to 8, reset into state 9 with data at 0, data loaded at the edge that enters cycle 9.
-     - adc_dc, whose first conversion after reset is code 16. The logic reset test (pending with the logic bench).
+     - adc_dc, whose first conversion after reset is code 16, and logic_bench, which checks one track pulse in every cycle 0 and the first code after each reset release.
    * - 5
      - ngspice's dac_bridge defaults to 1.0 V and 1 ns edges. track at 1.0 V leaves the top-plate switch near threshold at ss, so adc_dc would pass or fail for the bench's sake.
      - medium
@@ -46,12 +46,12 @@ The plan was reviewed before any design work by reviewers who had only the speci
      - The power rows passed with a dead comparator or a bias stuck at zero.
      - medium
      - power_nw is printed only when the three codes are right and the comparator tail is within 20 % of 75 nA.
-     - power, and the planted bias start-up fault.
+     - power, which prints no power figure for a wrong code or a tail outside 75 nA +/- 20 %. No planted fault runs the power bench, so this guard has not been seen to trip in CI. The bias start-up fault is caught by bias_startup alone.
    * - 8
      - A droop row on the drawn array alone could not fail, because the kit's MIM model has no leakage.
      - medium
      - The array's own droop deck includes the tpswitch and comparator netlists.
-     - top_plate_droop in the array's own configuration, once the array is drawn (pending).
+     - top_plate_droop in the array's own configuration on the drawn and extracted array.
    * - 9
      - The CI estimate counted 16 full-ADC runs where the rows ask for 21.
      - low
