@@ -1,43 +1,42 @@
 lastbit comp_noise: input-referred noise of the comparator over its integration time, an estimate from .noise
 
-.param vcm=0.55 vdd=1.2
+.include ../spice/adc_analog.spice
+
+.param vcm=0.55 vref=0.25 vdd=1.2
 .param overdrive=0.49m
 
-* SUPPLIES
+* SUPPLIES AND REFERENCES
 vsupply supply 0 {vdd}
 rsupply supply vdd 10
 vground vss 0 0
+vrefsrc refsrc 0 {vref}
+rref refsrc vref 1k
+vcmsrc cmsrc 0 {vcm}
+rcm cmsrc vcm 10k
 
 * SAMPLED LEVELS
-* balanced at the operating point, then top half an LSB below ref in frame 1 and above it in frame 2
-vcmsrc cmsrc 0 {vcm}
-rcm cmsrc vcm_p 10k
-vinnsrc innsrc 0 pwl(0 {vcm} 10u {vcm} 10.02u {vcm-overdrive} 210u {vcm-overdrive} 210.02u {vcm+overdrive})
-rinn innsrc vcm_n 10k
+* The bottom plates sample vin and then fall to vss, which leaves top about overdrive * top_ratio below ref in
+* frame 1 and above it in frame 2. The ac term drives the array for the gain at the operating point.
+vinsrc insrc 0 ac 1 pwl(0 {overdrive} 175u {overdrive} 175.02u {-overdrive})
+rin insrc vin 1k
 
-* TRACK AND STROBE
-* Two 200 us frames, each strobed 50 us after track falls, as in the ADC. track starts high, so the operating
-* point is the sample phase of cycle 0.
+* TRACK, SAMPLE AND STROBE
+* Two 200 us frames, each strobed 50 us after track falls, as in the ADC. track and sample start high, so the
+* operating point is the sample phase of cycle 0.
 vtracksrc tracksrc 0 pulse({vdd} 0 50u 20n 20n 150u 200u)
 rtrack tracksrc track 100
+vsamplesrc samplesrc 0 pulse({vdd} 0 75u 20n 20n 125u 200u)
+rsample samplesrc sample 100
 vstrobesrc strobesrc 0 pulse(0 {vdd} 100u 20n 20n 50u 200u)
 rstrobe strobesrc strobe 100
 
-* HELD INPUTS
-xswp ref vcm_p track vdd vss tpswitch
-xdacp ref vss vss vss vss vss vss vss vss vss vss capdac
-xswn top vcm_n track vdd vss tpswitch
-xdacn top vss vss vss vss vss vss vss vss vss vss capdac
-* noise input in series with the gate, so it adds to top - ref
-vdiff inn top dc 0 ac 1
-
 * DEVICE UNDER TEST
-xdut ref inn strobe out vbn vdd vss comparator
-xbias vbn vdd vss bias
+* The comparator is the one inside adc_analog, placed first, so a seed draws its devices as in a conversion.
+xdut vin vref vcm sample track strobe vss vss vss vss vss vss vss vss out vdd vss adc_analog
 cout out 0 5f
 
 .control
-save v(out) v(strobe) v(vdd) v(xdut.x1) v(xdut.x2)
+save v(out) v(strobe) v(vdd) v(xdut.xcmp.x1) v(xdut.xcmp.x2)
 tran 20n 360u
 
 meas tran vdd_level find v(vdd) at=5u
@@ -55,7 +54,7 @@ set decided = "$&decided"
 * The latch nodes' common mode falls fastest while the pair's current alone discharges them. Integration is taken
 * to end where that rate has halved, because the pair is then leaving saturation or the cross-coupled PMOS are
 * returning current, and the latch regenerates.
-let common = (v(xdut.x1) + v(xdut.x2)) / 2
+let common = (v(xdut.xcmp.x1) + v(xdut.xcmp.x2)) / 2
 let fall_rate = -deriv(common)
 if $decided
   meas tran strobe_rise1 when v(strobe)=$&half rise=1 td=90u
@@ -88,19 +87,25 @@ if $decided
   * KLU breaks .noise
   option sparse
   * The terms name the schematic's devices, so a renamed device stops the run instead of leaving the sum.
-  set pair_terms = "onoise.m.xdut.xm1.msky130_fd_pr__nfet_01v8_lvt^2 + onoise.m.xdut.xm2.msky130_fd_pr__nfet_01v8_lvt^2 + onoise.m.xdut.xmtail1.msky130_fd_pr__nfet_01v8^2 + onoise.m.xdut.xmtail2.msky130_fd_pr__nfet_01v8^2 + onoise.m.xdut.xmtail3.msky130_fd_pr__nfet_01v8^2"
+  set pair_terms = "onoise.m.xdut.xcmp.xm1.msky130_fd_pr__nfet_01v8_lvt^2 + onoise.m.xdut.xcmp.xm2.msky130_fd_pr__nfet_01v8_lvt^2 + onoise.m.xdut.xcmp.xmtail1.msky130_fd_pr__nfet_01v8^2 + onoise.m.xdut.xcmp.xmtail2.msky130_fd_pr__nfet_01v8^2 + onoise.m.xdut.xcmp.xmtail3.msky130_fd_pr__nfet_01v8^2"
   let step = 1 / (10 * $t_integration)
   let f_split = 1.25 * step
   set step = "$&step"
   set f_split = "$&f_split"
 
-  * densities
-  * The pair's output noise is referred to the input by the gain at 1 kHz. Higher up the plates slip out of their
-  * switches' hold and the gate-drain capacitance feeds through, which moves the gain but not the pair's current.
-  noise v(xdut.d1, xdut.d2) vdiff dec 2 1k 100k 1
-  setplot noise1
-  let gain_sq = (onoise_spectrum[0] / inoise_spectrum[0])^2
+  * GAIN FROM TOP - REF
+  * The pair's output noise is referred to the input by the gain at 1 kHz, taken from the plates' own voltages,
+  * because the ac input reaches them through the array against the switches. Higher up the plates slip out of
+  * their switches' hold and the gate-drain capacitance feeds through, which moves the gain but not the pair's current.
+  ac dec 2 1k 100k
+  let pair_out = mag(v(xdut.xcmp.d1) - v(xdut.xcmp.d2))
+  let pair_in = mag(v(xdut.top) - v(xdut.ref))
+  let gain_sq = (pair_out[0] / pair_in[0])^2
   set gain_sq = "$&gain_sq"
+
+  * densities
+  noise v(xdut.xcmp.d1, xdut.xcmp.d2) vinsrc dec 2 1k 100k 1
+  setplot noise1
   let pair_sq = ($pair_terms) / $gain_sq
   let density_nv_1k = sqrt(pair_sq[0]) * 1e9
   let density_nv_100k = sqrt(pair_sq[4]) * 1e9
@@ -109,7 +114,7 @@ if $decided
 
   * VARIANCE OVER THE INTEGRATION TIME
   * integral of S(f) sinc^2(pi f T), first on a log grid up to an eighth of 1/T
-  noise v(xdut.d1, xdut.d2) vdiff dec 20 1 $f_split 1
+  noise v(xdut.xcmp.d1, xdut.xcmp.d2) vinsrc dec 20 1 $f_split 1
   setplot noise3
   let pair_sq = ($pair_terms) / $gain_sq
   let x = pi * frequency * $t_integration
@@ -123,7 +128,7 @@ if $decided
   set f_high = "$&f_high"
 
   * then on a linear grid, ten points to each lobe of the window
-  noise v(xdut.d1, xdut.d2) vdiff lin 1000 $f_low $f_high 1
+  noise v(xdut.xcmp.d1, xdut.xcmp.d2) vinsrc lin 1000 $f_low $f_high 1
   setplot noise5
   let pair_sq = ($pair_terms) / $gain_sq
   let x = pi * frequency * $t_integration

@@ -1,4 +1,4 @@
-lastbit droop: top plate held for one conversion after the cycle-1 trial, at vin = 0 and vin = 250 mV
+lastbit droop: top plate held for one conversion after the cycle-1 trial, at vin = 0 and then at vin = 250 mV
 
 .include ../spice/adc_analog.spice
 
@@ -10,6 +10,7 @@ lastbit droop: top plate held for one conversion after the cycle-1 trial, at vin
 .include ../build/xschem/bias.spice
 
 .param vcm=0.55 vref=0.25 vdd=1.2
+.param frame=1.3m
 
 * SUPPLIES AND REFERENCES
 vsupply supply 0 {vdd}
@@ -19,47 +20,62 @@ vrefsrc refsrc 0 {vref}
 rref refsrc vref 1k
 vcmsrc cmsrc 0 {vcm}
 rcm cmsrc vcm 10k
-vzerosrc zerosrc 0 0
-rzero zerosrc vin_zero 1k
-vfullsrc fullsrc 0 {vref}
-rfull fullsrc vin_full 1k
 
-* CYCLE 0, THEN THE CYCLE-1 TRIAL
+* INPUT
+* Both holds run on one adc_analog, so they see the same mismatch draws as a conversion: vin = 0 in the
+* first frame and vin = vref in the second.
+vinsrc insrc 0 pwl(0 0 {frame} 0 {frame+20n} {vref})
+rin insrc vin 1k
+
+* CYCLE 0, THEN THE CYCLE-1 TRIAL, ONCE A FRAME
 * track is high in the first half of cycle 0, and the bottom plates leave vin at the edge that ends it
-vtracksrc tracksrc 0 pwl(0 0 1u 0 1.02u {vdd} 50u {vdd} 50.02u 0)
+vtracksrc tracksrc 0 pulse(0 {vdd} 1u 20n 20n 49u {frame})
 rtrack tracksrc track 100
-vsamplesrc samplesrc 0 pwl(0 0 1u 0 1.02u {vdd} 100u {vdd} 100.02u 0)
+vsamplesrc samplesrc 0 pulse(0 {vdd} 1u 20n 20n 99u {frame})
 rsample samplesrc sample 100
-vmsbsrc msbsrc 0 pwl(0 0 100u 0 100.02u {vdd})
+vmsbsrc msbsrc 0 pulse(0 {vdd} 100u 20n 20n 1.18m {frame})
 rmsb msbsrc msb 100
 
 * STROBES AS IN A CONVERSION
-vstrobesrc strobesrc 0 pulse(0 {vdd} 150u 20n 20n 49.98u 100u)
+* eleven a frame, the last ending at 1.2 ms, so the latch is in reset when each hold is read
+vstrobelow strobesrc strobehigh pulse(0 {vdd} 150u 20n 20n 49.98u 100u 11)
+vstrobehigh strobehigh 0 pulse(0 {vdd} {frame+150u} 20n 20n 49.98u 100u 11)
 rstrobe strobesrc strobe 100
 
-xlow vin_zero vref vcm sample track strobe msb vss vss vss vss vss vss vss comp_low vdd vss adc_analog
-xhigh vin_full vref vcm sample track strobe msb vss vss vss vss vss vss vss comp_high vdd vss adc_analog
-ccomplow comp_low 0 5f
-ccomphigh comp_high 0 5f
+xdut vin vref vcm sample track strobe msb vss vss vss vss vss vss vss comp vdd vss adc_analog
+ccomp comp 0 5f
 
 .control
-save v(xlow.top) v(xlow.ref) v(xhigh.top) v(xhigh.ref) v(vref)
+save v(xdut.top) v(xdut.ref) v(vref)
 
 * The drift is a few microvolts on 2.6 pF. At the default reltol the integration alone moved it by up to
 * 0.05 LSB, and the trapezoidal and gear rules disagreed in sign, so the hold runs gear at reltol 1e-6.
 option method=gear reltol=1e-6
-tran 1u 1.25m
+tran 1u 2.55m
 
-* differential drift over 1 ms, both read with the latch in reset
-let diff_low = v(xlow.top) - v(xlow.ref)
-let diff_high = v(xhigh.top) - v(xhigh.ref)
-meas tran low_before find diff_low at=90u
-meas tran low_start find diff_low at=240u
-meas tran low_end find diff_low at=1.24m
-meas tran high_before find diff_high at=90u
-meas tran high_start find diff_high at=240u
-meas tran high_end find diff_high at=1.24m
-
+* HOLD WINDOWS
+* Each frame is read before the trial (track off, bottoms still on vin), at the start of the hold and at its end,
+* all with the latch in reset.
+let frame = 1.3m
+let before = 90u
+let start = 240u
+let end = 1.24m
+let hold_us = (end - start) * 1e6
+let diff = v(xdut.top) - v(xdut.ref)
+let t_before = before
+let t_start = start
+let t_end = end
+meas tran low_before find diff at=$&t_before
+meas tran low_start find diff at=$&t_start
+meas tran low_end find diff at=$&t_end
+meas tran low_held avg diff from=$&t_start to=$&t_end
+let t_before = frame + before
+let t_start = frame + start
+let t_end = frame + end
+meas tran high_before find diff at=$&t_before
+meas tran high_start find diff at=$&t_start
+meas tran high_end find diff at=$&t_end
+meas tran high_held avg diff from=$&t_start to=$&t_end
 meas tran vref_held find v(vref) at=90u
 
 * top-plate LSB from the two measured MSB steps
@@ -71,11 +87,9 @@ let droop_low = drift[0]
 let droop_high = drift[1]
 let droop_lsb = vecmax(drift)
 let top_ratio = 256 * lsb / vref_held
-print droop_low droop_high top_ratio droop_lsb
+print hold_us droop_low droop_high top_ratio droop_lsb
 
 * signed drift and the held distance from ref, for a droop rate in proportion to top - ref
-meas tran low_held avg diff_low from=240u to=1.24m
-meas tran high_held avg diff_high from=240u to=1.24m
 let drift_low_lsb = (low_end - low_start) / lsb
 let drift_high_lsb = (high_end - high_start) / lsb
 let held_low_mv = 1000 * low_held

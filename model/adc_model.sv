@@ -24,6 +24,7 @@ module adc_model #(
     real    noise_v;                // comparator noise, rms at each decision
     real    temp_c;
     integer seed;
+    string  residues_path;
 
     // STATE
     real    vin_sampled;
@@ -32,6 +33,8 @@ module adc_model #(
     real    diff_held;              // top - ref since the last event
     realtime t_held;
     logic   floating;
+    logic   noiseless;              // +noiseless: no comparator noise and no kT/C
+    integer residues;               // +residues=FILE: top - ref at each strobe, one a line
 
     initial begin
         comp = 1'b0;
@@ -42,7 +45,20 @@ module adc_model #(
         t_held = 0;
         vin_sampled = 0.0;
         load_parameters();
+        noiseless = $test$plusargs("noiseless");
+        if (noiseless)
+            noise_v = 0.0;
+        residues = 0;
+        if ($value$plusargs("residues=%s", residues_path)) begin
+            residues = $fopen(residues_path, "w");
+            if (residues == 0)
+                $fatal(1, "adc_model: cannot open %s", residues_path);
+        end
     end
+
+    final
+        if (residues != 0)
+            $fclose(residues);
 
     // PARAMETER FILE
     // One "name value" pair a line, named by +model=FILE. A missing or unknown name stops the run.
@@ -135,7 +151,7 @@ module adc_model #(
         if (track === 1'b0) begin
             vin_sampled = vin;
             v_droop = 0.0;
-            v_ktc = gaussian($sqrt(2.0 * BOLTZMANN * (temp_c + 273.15) / ((c_array_ff() + c_parasitic_ff) * 1.0e-15)));
+            v_ktc = noiseless ? 0.0 : gaussian($sqrt(2.0 * BOLTZMANN * (temp_c + 273.15) / ((c_array_ff() + c_parasitic_ff) * 1.0e-15)));
             floating = 1'b1;
             advance();
         end else begin
@@ -150,6 +166,8 @@ module adc_model #(
     always @(posedge strobe) begin
         real decided;
         advance();
+        if (residues != 0)
+            $fwrite(residues, "%.9e\n", top_minus_ref());
         if (^{sample, track, dac} === 1'bx)
             comp <= #(T_DECIDE) 1'bx;
         else begin

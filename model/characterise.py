@@ -8,7 +8,6 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches"
 CORNER_PARAMETERS = ("vdd", "vref")
-DROOP_HOLD_S = 1e-3
 ERROR = re.compile(r"^\s*(error\b|fatal\b)|simulation\(s\) aborted|timestep too small|no such command|"
                    r"undefined parameter|unable to open|is not a valid|too (few|many) parameters", re.I)
 FAILED_MEASURE = re.compile(r"^\s*(?:error: measure\s+\S+|\.?meas\w*\s+\w+\s+\S+.*failed!)", re.I)
@@ -27,9 +26,11 @@ def environment(name):
 
 
 # DECKS
-def deck_body(path, folder, top=True):
-    """The deck with the project's files read in, less its title, .end and the cell netlists that signoff supplies."""
-    lines = path.read_text().split("\n")[1 if top else 0:]
+def deck_body(path, folder, top=True, text=None):
+    """The deck with the project's files read in, less its title, .end and the cell netlists that signoff supplies.
+
+    text stands in for the file's own text, with includes still found beside path."""
+    lines = (path.read_text() if text is None else text).split("\n")[1 if top else 0:]
     body = []
     for line in lines:
         include = re.match(r"\s*\.include\s+(\S+)", line, re.I)
@@ -118,11 +119,13 @@ def droop(folder, vref):
     figures = simulate("droop", deck_body(BENCHES / "droop.sp", folder), folder)
     drifts_lsb = need(figures, "droop", "drift_low_lsb", "drift_high_lsb")
     held_mv = need(figures, "droop", "held_low_mv", "held_high_mv")
-    (ratio,) = need(figures, "droop", "top_ratio")
+    ratio, hold_us = need(figures, "droop", "top_ratio", "hold_us")
+    if hold_us <= 0:
+        raise CharacterisationError(f"droop printed a hold of {hold_us} us")
     lsb = ratio * vref / 256
     drifts = [drift * lsb for drift in drifts_lsb]
     held = [level * 1e-3 for level in held_mv]
-    rate = -sum(d * h for d, h in zip(drifts, held)) / (sum(h * h for h in held) * DROOP_HOLD_S)
+    rate = -sum(d * h for d, h in zip(drifts, held)) / (sum(h * h for h in held) * hold_us * 1e-6)
     return rate, drifts_lsb
 
 

@@ -32,8 +32,14 @@ def compile_bench(top, sources, folder):
     return image
 
 
-def convert(parameters, inputs, vref, folder):
-    """Codes of the model for each input in volts, one conversion each, in order."""
+STROBES = 8
+
+
+def convert(parameters, inputs, vref, folder, residues=False):
+    """Codes of the model for each input in volts, one conversion each, in order.
+
+    With residues, the model runs without comparator noise and kT/C, and top - ref at each of the eight strobes
+    of every conversion is returned with the codes."""
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     image = compile_bench("model_codes", SOURCES, folder)
@@ -42,9 +48,17 @@ def convert(parameters, inputs, vref, folder):
     (folder / "inputs.txt").write_text("".join(f"{level:.12g}\n" for level in inputs))
     codes_path = folder / "codes.txt"
     codes_path.unlink(missing_ok=True)
+    residues_path = folder / "residues.txt"
+    residues_path.unlink(missing_ok=True)
+    options = ["+noiseless", "+residues=residues.txt"] if residues else []
     text = run(["vvp", "-n", str(image), f"+model={Path(parameters).resolve()}", "+inputs=inputs.txt",
-                "+codes=codes.txt", f"+vref={vref:.12g}"], folder / "vvp.log", folder)
+                "+codes=codes.txt", f"+vref={vref:.12g}", *options], folder / "vvp.log", folder)
     codes = [int(line) for line in codes_path.read_text().split()] if codes_path.exists() else []
     if f"conversions = {len(inputs)}" not in text or len(codes) != len(inputs):
         raise ConversionError(f"{len(codes)} codes for {len(inputs)} inputs, see {folder / 'vvp.log'}")
-    return codes
+    if not residues:
+        return codes
+    levels = [float(line) for line in residues_path.read_text().split()] if residues_path.exists() else []
+    if len(levels) != STROBES * len(inputs):
+        raise ConversionError(f"{len(levels)} residues for {len(inputs)} conversions, see {folder}")
+    return codes, levels

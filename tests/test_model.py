@@ -1,3 +1,4 @@
+import re
 import sys
 from pathlib import Path
 
@@ -5,8 +6,11 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "model"))
+sys.path.insert(0, str(ROOT / "benches"))
 
 from convert import ConversionError, convert  # noqa: E402
+from model_match import DeckError, conversion_deck  # noqa: E402
+from residues import ResidueError, largest_difference, slope, strobe_residues  # noqa: E402
 
 VREF = 0.25
 LSB = VREF / 256
@@ -52,3 +56,90 @@ def test_missing_parameter_fails(tmp_path):
 def test_missing_file_fails(tmp_path):
     with pytest.raises(ConversionError):
         convert(tmp_path / "absent.params", code_centres(), VREF, tmp_path / "run")
+
+
+# RESIDUES
+def test_model_residues_follow_the_charge_equation(tmp_path):
+    path, values = parameters(tmp_path)
+    array = sum(values[f"weight_ff_{bit}"] for bit in range(9))
+    total = array + values["c_parasitic_ff"]
+    level = LSB * 16.5
+    codes, residues = convert(path, [level], VREF, tmp_path / "run", residues=True)
+    assert codes == [16]
+    assert len(residues) == 8
+    # MSB trial, then bit 6 trial with the MSB cleared
+    assert residues[0] == pytest.approx((values["weight_ff_8"] * VREF - level * array) / total, abs=1e-9)
+    assert residues[1] == pytest.approx((values["weight_ff_7"] * VREF - level * array) / total, abs=1e-9)
+    # the LSB trial of code 16 tries 17, half an LSB above the input
+    assert residues[7] == pytest.approx(0.5 * LSB * array / total, abs=1e-9)
+
+
+def wave(path, rows, names=("time", "residue_diff", "residue_strobe", "residue_vdd")):
+    path.write_text(" ".join(names) + "\n" + "".join(" ".join(f"{v:.9g}" for v in row) + "\n" for row in rows))
+    return path
+
+
+def square_strobe(time):
+    # rises at 30.5 us and 70.5 us
+    return 1.2 if 30.5e-6 <= time < 50.5e-6 or 70.5e-6 <= time < 90.5e-6 else 0.0
+
+
+def test_strobe_residues_read_before_each_rise(tmp_path):
+    rows = [(t * 1e-6, 1e-3 * t, square_strobe(t * 1e-6), 1.2) for t in range(0, 101)]
+    levels = strobe_residues(wave(tmp_path / "wave.txt", rows))
+    assert levels == pytest.approx([1e-3 * (30.5 - 2), 1e-3 * (70.5 - 2)], abs=2e-4)
+
+
+def test_strobe_residues_refuse_bad_waveforms(tmp_path):
+    rows = [(t * 1e-6, 0.0, square_strobe(t * 1e-6), 1.2) for t in range(0, 101)]
+    with pytest.raises(ResidueError):
+        strobe_residues(tmp_path / "absent.txt")
+    with pytest.raises(ResidueError):
+        strobe_residues(wave(tmp_path / "names.txt", rows, names=("time", "residue_diff", "strobe", "residue_vdd")))
+    garbled = wave(tmp_path / "garbled.txt", rows)
+    garbled.write_text(garbled.read_text().replace("1.2\n", "1.2 0.5\n", 1))
+    with pytest.raises(ResidueError):
+        strobe_residues(garbled)
+    with pytest.raises(ResidueError):
+        strobe_residues(wave(tmp_path / "flat.txt", [(t * 1e-6, 0.0, 0.0, 1.2) for t in range(0, 101)]))
+
+
+def test_largest_difference_in_both_orders():
+    assert largest_difference([0.0, 0.3, 0.1], [0.0, 0.0, 0.0], 0.1) == (pytest.approx(3.0), 1)
+    assert largest_difference([0.1, 0.0, 0.0], [0.0, 0.0, 0.3], 0.1) == (pytest.approx(3.0), 2)
+    with pytest.raises(ResidueError):
+        largest_difference([0.0, 0.1], [0.0], 0.1)
+
+
+def test_slope_of_a_known_line():
+    inputs = [0.0, 0.1, 0.25]
+    assert slope(inputs, [0.2 - 0.918 * x for x in inputs]) == pytest.approx(-0.918)
+    with pytest.raises(ResidueError):
+        slope([0.1, 0.1], [0.0, 1.0])
+
+
+# TRANSISTOR DECK
+def test_conversion_deck_carries_adc_dc_on():
+    levels = [16.5, 50.5, 63.75]
+    deck = conversion_deck((ROOT / "benches/adc_dc.sp").read_text(), levels)
+    assert "{63.75*vref/256}" in deck
+    assert re.search(r"^tran 1u 0\.00326$", deck, re.M)
+    assert "let expected = vector(3)" in deck and "let expected[2] = 63" in deck
+    assert deck.index("let expected[2]") < deck.index(".include codes.inc") < deck.index("wrdata residues_wave.txt")
+
+
+def test_conversion_deck_refuses_an_unknown_deck():
+    text = (ROOT / "benches/adc_dc.sp").read_text()
+    with pytest.raises(DeckError):
+        conversion_deck(text.replace("vinsrc", "vsource"), [16.5, 50.5])
+    with pytest.raises(DeckError):
+        conversion_deck(text.replace(".include codes.inc", ""), [16.5, 50.5])
+
+
+def test_largest_difference_near_the_decision():
+    transistors = [0.05, 0.002, -0.003]
+    model = [0.04, 0.002, -0.001]
+    assert largest_difference(transistors, model, 0.001, within=8) == (pytest.approx(2.0), 2)
+    assert largest_difference(transistors, model, 0.001) == (pytest.approx(10.0), 0)
+    with pytest.raises(ResidueError):
+        largest_difference([0.05], [0.05], 0.001, within=8)
