@@ -7,7 +7,7 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists layout check test signoff adc crossings datasheet clean
+.PHONY: all netlists layout check test signoff adc crossings model-mismatch datasheet clean
 
 all: netlists layout logic
 
@@ -56,6 +56,25 @@ $(CROSSING_BENCHES:%=crossings-%): crossings-%: all
 	  grep -hs '^[a-z][a-z0-9_]* = ' $$run/spec/$*/*/run.log >> $$run.log; \
 	  grep -h '^row ' $$run.log || echo "$* $$corner $${vdd}V $${temp}C: no row printed, see $$run.log"; \
 	done; \
+	exit $$status
+
+# MODEL UNDER MISMATCH
+# Run outside CI. Each sample characterises the model under its own seed and converts the 14 inputs on transistors.
+# The figures of every sample are added to the log, failures too.
+MISMATCH_CONFIG := signoff/mismatch/model_match.toml
+MISMATCH_SAMPLES ?= 3
+MISMATCH_JOBS ?= 2
+MISMATCH_RUN := build/mismatch/model_match
+
+model-mismatch: all
+	@mkdir -p build/mismatch
+	@status=0; \
+	signoff sim $(MISMATCH_CONFIG) model_match --corner tt --samples $(MISMATCH_SAMPLES) -j $(MISMATCH_JOBS) --out $(MISMATCH_RUN) > $(MISMATCH_RUN).log 2>&1 || status=1; \
+	for log in $(MISMATCH_RUN)/spec/model_match/*/command.log; do \
+	  echo "$$log" | tee -a $(MISMATCH_RUN).log; \
+	  grep -E '^(input|largest|[a-z_]+ = )' "$$log" | tee -a $(MISMATCH_RUN).log; \
+	done; \
+	grep -h '^row ' $(MISMATCH_RUN).log || echo "model_match: no row printed, see $(MISMATCH_RUN).log"; \
 	exit $$status
 
 # DATASHEET PLOTS

@@ -7,7 +7,7 @@ sys.path.insert(0, str(ROOT / "model"))
 
 from characterise import BENCHES, CharacterisationError, characterise, deck_body, environment, need, simulate  # noqa: E402
 from convert import STROBES, ConversionError, convert  # noqa: E402
-from residues import ResidueError, largest_difference, slope, strobe_residues  # noqa: E402
+from residues import ResidueError, largest_difference, slope, strobe_residues, trip_bracket  # noqa: E402
 
 # INPUTS IN LSB
 # The code centres, then a quarter LSB either side of the three major carries, where a weight error of under half an
@@ -131,6 +131,11 @@ def main():
         print(f"input {level} LSB: model {from_model} (noiseless {from_quiet}), transistors {from_transistors}")
     print(f"largest residue difference within {NEAR_LSB} LSB at input {LEVELS[conversion]} LSB, strobe {strobe + 1}: "
           f"transistors {transistor_residues[worst] * 1e3:.4f} mV, model {model_residues[worst] * 1e3:.4f} mV")
+    try:
+        low, high = trip_bracket(transistor_residues, transistors)
+        print(f"trip point from the transistors' own decisions: above {low * 1e3:.4f} mV, at or below {high * 1e3:.4f} mV")
+    except ResidueError as error:
+        print(f"trip point from the transistors' own decisions: {error}")
     print(f"transistor_top_ratio = {ratio:.6g}")
     print(f"residue_diff_all_lsb = {everywhere:.6g}")
     print(f"residue_diff_lsb = {difference:.6g}")

@@ -96,3 +96,24 @@ def slope(inputs, levels):
     if spread == 0:
         raise ResidueError("every input is the same")
     return sum((x - mean_in) * (y - mean_out) for x, y in zip(inputs, levels)) / spread
+
+
+def trip_bracket(residues, codes, strobes=8):
+    """Bounds on the comparator's trip point from the conversions' own decisions.
+
+    Strobe k of a conversion decides bit 7 - k of its code. comp = 1 (bit kept) puts the trip point above that
+    strobe's top - ref, and comp = 0 below or at it."""
+    if len(residues) != strobes * len(codes) or not codes:
+        raise ResidueError(f"{len(residues)} residues for {len(codes)} codes")
+    above, below = [], []
+    for conversion, code in enumerate(codes):
+        if not 0 <= code < 1 << strobes:
+            raise ResidueError(f"code {code} out of range")
+        for strobe in range(strobes):
+            level = residues[conversion * strobes + strobe]
+            (above if code >> (strobes - 1 - strobe) & 1 else below).append(level)
+    low = max(above) if above else -math.inf
+    high = min(below) if below else math.inf
+    if low > high:
+        raise ResidueError(f"no single trip point: kept at {low:.6g} V, cleared at {high:.6g} V")
+    return low, high

@@ -8,9 +8,10 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "model"))
 sys.path.insert(0, str(ROOT / "benches"))
 
+import characterise  # noqa: E402
 from convert import ConversionError, convert  # noqa: E402
 from model_match import DeckError, conversion_deck  # noqa: E402
-from residues import ResidueError, largest_difference, slope, strobe_residues  # noqa: E402
+from residues import ResidueError, largest_difference, slope, strobe_residues, trip_bracket  # noqa: E402
 
 VREF = 0.25
 LSB = VREF / 256
@@ -143,3 +144,42 @@ def test_largest_difference_near_the_decision():
     assert largest_difference(transistors, model, 0.001) == (pytest.approx(10.0), 0)
     with pytest.raises(ResidueError):
         largest_difference([0.05], [0.05], 0.001, within=8)
+
+
+# DROOP RATE
+def droop_figures(**changes):
+    figures = {"drift_low_lsb": -0.01, "drift_high_lsb": 0.01, "held_low_mv": 100.0, "held_high_mv": -100.0,
+               "top_ratio": 0.9, "hold_us": 500.0}
+    figures.update(changes)
+    return {name: value for name, value in figures.items() if value is not None}
+
+
+def test_droop_rate_uses_the_printed_hold(monkeypatch, tmp_path):
+    monkeypatch.setattr(characterise, "simulate", lambda name, deck, folder: droop_figures())
+    monkeypatch.setattr(characterise, "deck_body", lambda path, folder: "")
+    rate, drifts = characterise.droop(tmp_path, VREF)
+    # 0.01 LSB of 0.9 * 250 mV / 256 lost from 100 mV in 500 us
+    assert rate == pytest.approx(0.01 * 0.9 * VREF / 256 / 0.1 / 500e-6)
+    assert drifts == [-0.01, 0.01]
+
+
+def test_droop_without_a_hold_fails(monkeypatch, tmp_path):
+    monkeypatch.setattr(characterise, "deck_body", lambda path, folder: "")
+    monkeypatch.setattr(characterise, "simulate", lambda name, deck, folder: droop_figures(hold_us=None))
+    with pytest.raises(characterise.CharacterisationError):
+        characterise.droop(tmp_path, VREF)
+    monkeypatch.setattr(characterise, "simulate", lambda name, deck, folder: droop_figures(hold_us=0.0))
+    with pytest.raises(characterise.CharacterisationError):
+        characterise.droop(tmp_path, VREF)
+
+
+def test_trip_bracket_from_decisions():
+    # code 1 of two strobes: the first clears (comp = 0 at +3 mV), the second keeps (comp = 1 at -1 mV)
+    assert trip_bracket([0.003, -0.001], [1], strobes=2) == (pytest.approx(-0.001), pytest.approx(0.003))
+    assert trip_bracket([0.003, -0.001, -0.002, 0.0005], [1, 2], strobes=2) == (
+        pytest.approx(-0.001), pytest.approx(0.0005))
+    # kept at +3 mV but cleared at +1 mV
+    with pytest.raises(ResidueError):
+        trip_bracket([0.003, 0.001], [2], strobes=2)
+    with pytest.raises(ResidueError):
+        trip_bracket([0.003], [1], strobes=2)

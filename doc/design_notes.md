@@ -103,3 +103,54 @@ Fix: the deck keeps track high and strobe low for the operating point and sums o
 ## Planted bias fault after the redraw
 
 The first CI run after the bias schematic was drawn with wires stopped with an error in the fault check, because the patch of the bias start-up fault still changed the label that the old drawing had on the kick device's drain. The drain now reaches vbn by a wire. The patch replaces that wire with a label on vp, which netlists as the same fault (M6's drain on vp), and bias_startup at tt then printed no settling time, as before.
+
+## Model residues against the transistors
+
+model_match converts 14 inputs on transistors and in the model: the eight code centres and a quarter LSB either side of the 63/64, 127/128 and 191/192 carries. It reads top - ref 2 us before each of the 112 strobes in both, with the model's comparator noise and kT/C off, and prints the largest difference in top-plate LSB. The transistor deck is adc_dc's own, with its input staircase carried on to 14 levels, so the sources, clock, reset, loads and options stay those of adc_dc. The transistors' own top-plate LSB comes from the slope of the first strobe's residue against the input.
+
+The first comparison over every strobe read 0.26 LSB at tt. The difference grows with the residue, and the transistors always sit closer to ref than the model: about 0.55 % of top - ref up to 40 LSB, falling to 0.1 % at the 112 LSB of the first trial. The input pair's gate capacitance depends on its differential input, so the top plate's parasitic is largest near balance. The model holds one parasitic, which the weights bench takes as the secant over the two MSB steps of about 115 mV each. A charge error in proportion to top - ref changes no sign, so it moves no code.
+
+What the transistors leave on their own was measured on the same deck (tt, one run each, outside CI, compared strobe by strobe with the trapezoidal run at reltol 1e-4):
+
+| Integration | Largest change of a residue |
+|---|---|
+| gear, reltol 1e-4 | 0.0034 LSB (3.0 uV) |
+| trapezoidal, reltol 1e-5 | 0.0041 LSB (3.7 uV) |
+
+The kickback left on the top plate (3.4 uV, 0.004 LSB) and the switch injection (under 0.004 LSB) are of the same size. The trapezoidal error of up to 0.16 mV that was feared for eight steps did not appear at this deck's 1 us step.
+
+Fix: the row judges the strobes where the transistors' top - ref lies within 8 LSB of ref, which every conversion reaches by its fifth strobe. A weight, charge or droop error shows there in full, and the parasitic's scale error stays under 0.05 LSB. The figure of the whole run is still printed as residue_diff_all_lsb. At tt the row reads 0.048 LSB (`signoff sim signoff/lastbit.toml model_match --corner tt`), and its bound is 0.1 LSB. We changed the tt parameters by hand and converted again against the same transistor residues (outside CI):
+
+| Model parameters | Every strobe | Within 8 LSB | Codes moved |
+|---|---|---|---|
+| as characterised | 0.260 LSB | 0.048 LSB | none |
+| MSB weight +0.2 unit | 0.338 LSB | 0.142 LSB | none |
+| MSB weight -0.2 unit | 0.356 LSB | 0.104 LSB | none |
+| bit 7 weight +0.2 unit | 0.365 LSB | 0.191 LSB | none |
+| MSB weight +0.45 unit | 0.468 LSB | 0.259 LSB | none |
+| MSB weight -0.45 unit | 127.9 LSB | 15.7 LSB | 127.75 LSB input, by one code |
+| top-plate parasitic of the array alone (48 fF) | 7.90 LSB | 0.583 LSB | none |
+
+Every case with codes unmoved passes model_agreement, and every case fails the residue row.
+
+## Droop holds on one array
+
+The droop deck held vin = 0 and vin = 250 mV on two adc_analog instances. A seed draws in instance order, so the second instance drew other values than a conversion does, and the fitted droop rate mixed two arrays and two switches. The deck now runs both holds on one adc_analog, placed first, in two frames of 1.3 ms, the second with vin = vref. It prints its hold time (hold_us), which the characterisation reads for the droop rate. Strobes are limited to eleven a frame, so none falls in the next frame's sampling.
+
+At nominal the two versions agree: tt gave -0.0023 / +0.0013 LSB in both, and ff at 1.1 V gave 0.1130 LSB against 0.1121 LSB with two instances. One run takes about a minute at ff.
+
+## Droop at low supply
+
+The droop row was judged only at the ff corner's 1.3 V. The off top-plate switch's pfet has the least reverse gate bias at the lowest supply, so its leakage and the droop peak at ff, 1.1 V, 70 C. The deck on the extracted array gives (`signoff sim signoff/lastbit.toml droop --corner ff --at vdd=1.1`, and `--at vdd=1.2,1.3`):
+
+| Supply at ff, 70 C | droop_lsb | drift_low_lsb (vin = 0) | drift_high_lsb (vin = 250 mV) |
+|---|---|---|---|
+| 1.1 V | 0.113 | -0.113 | +0.005 |
+| 1.2 V | 0.0067 | -0.0067 | +0.0017 |
+| 1.3 V | 0.0030 | -0.0030 | +0.0014 |
+
+A row of our own holds ff at 1.1 V to the specification's 0.25 LSB. At 1.1 V both drifts move top - ref towards zero, but the one at vin = 0 is twenty times the other, which a droop rate through zero cannot follow. The fitted rate gives about 0.06 LSB at each end. The model keeps that fit, because at the sign-off corners the drifts are at the solver's error and move no code.
+
+## Comparator noise through adc_analog
+
+comp_noise measured a comparator of its own between two tpswitch and capdac pairs, so under a seed it drew other devices than the comparator of a conversion. The deck now places adc_analog first and measures its comparator. The plates are reached only through the pins, so the ac input drives vin with sample and track high, and the pair's output noise is referred to the input by the gain from the plates' own top - ref to the pair's drains in an ac run at 1 kHz. The overdrive of the two check decisions comes from sampling vin = +/-0.49 mV and dropping the bottom plates to vss, which leaves about 0.45 mV at the comparator. At tt the estimate is 86.27 uV against 86.23 uV before.
