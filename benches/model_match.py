@@ -7,7 +7,7 @@ sys.path.insert(0, str(ROOT / "model"))
 
 from characterise import BENCHES, CharacterisationError, characterise, deck_body, environment, need, simulate  # noqa: E402
 from convert import STROBES, ConversionError, convert  # noqa: E402
-from residues import ResidueError, largest_difference, slope, strobe_residues, trip_bracket  # noqa: E402
+from residues import ResidueError, largest_difference, same_trials, slope, strobe_residues, trip_bracket  # noqa: E402
 
 # INPUTS IN LSB
 # The code centres, then a quarter LSB either side of the three major carries, where a weight error of under half an
@@ -125,6 +125,11 @@ def main():
     difference, worst = largest_difference(transistor_residues, model_residues, lsb, within=NEAR_LSB)
     conversion, strobe = divmod(worst, STROBES)
 
+    # Once a decision differs, the two sides try other patterns and their residues part by whole LSB. The strobes
+    # before that show the array and charge alone, apart from the comparator's trip point.
+    shared = same_trials(transistors, quiet)
+    same, _ = largest_difference(transistor_residues, model_residues, lsb, within=NEAR_LSB, only=shared)
+
     for name, value in summary.items():
         print(f"{name} = {value:.6g}")
     for level, from_model, from_quiet, from_transistors in zip(LEVELS, model, quiet, transistors):
@@ -139,7 +144,10 @@ def main():
     print(f"transistor_top_ratio = {ratio:.6g}")
     print(f"residue_diff_all_lsb = {everywhere:.6g}")
     print(f"residue_diff_lsb = {difference:.6g}")
-    print(f"code_diff_lsb = {max(abs(a - b) for a, b in zip(model, transistors))}")
+    print(f"residue_diff_same_trials_lsb = {same:.6g}")
+    differences = [abs(a - b) for a, b in zip(model, transistors)]
+    print(f"code_diff_carries_lsb = {max(differences[len(CENTRES):])}")
+    print(f"code_diff_lsb = {max(differences[:len(CENTRES)])}")
 
 if __name__ == "__main__":
     try:

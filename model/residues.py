@@ -71,19 +71,32 @@ def strobe_residues(path, lead=LEAD_S):
     return residues
 
 
-def largest_difference(transistors, model, lsb, within=None):
+def largest_difference(transistors, model, lsb, within=None, only=None):
     """Largest |transistors - model| in units of lsb, with the strobe where it falls.
 
-    With within, only strobes where the transistors' own level lies within that many lsb of zero count."""
+    With within, only strobes where the transistors' own level lies within that many lsb of zero count, and with
+    only, only the strobes it lists."""
     if len(transistors) != len(model) or not transistors:
         raise ResidueError(f"{len(transistors)} residues from the transistors against {len(model)} from the model")
     if not lsb > 0:
         raise ResidueError(f"top-plate LSB of {lsb} V")
     strobes = [index for index, level in enumerate(transistors) if within is None or abs(level) <= within * lsb]
+    if only is not None:
+        strobes = [index for index in strobes if index in set(only)]
     if not strobes:
         raise ResidueError(f"no strobe within {within} LSB")
     worst = max(strobes, key=lambda index: abs(transistors[index] - model[index]))
     return abs(transistors[worst] - model[worst]) / lsb, worst
+
+
+def same_trials(codes, others, strobes=8):
+    """Strobes, counted over all conversions, whose trial pattern is the same in both lists of codes.
+
+    The pattern at strobe k holds the k decisions before it, which are the top k bits of the code."""
+    if len(codes) != len(others):
+        raise ResidueError(f"{len(codes)} codes against {len(others)}")
+    return [conversion * strobes + strobe for conversion, (code, other) in enumerate(zip(codes, others))
+            for strobe in range(strobes) if code >> (strobes - strobe) == other >> (strobes - strobe)]
 
 
 def slope(inputs, levels):

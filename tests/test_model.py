@@ -11,7 +11,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 import characterise  # noqa: E402
 from convert import ConversionError, convert  # noqa: E402
 from model_match import DeckError, conversion_deck  # noqa: E402
-from residues import ResidueError, largest_difference, slope, strobe_residues, trip_bracket  # noqa: E402
+from residues import ResidueError, largest_difference, same_trials, slope, strobe_residues, trip_bracket  # noqa: E402
 
 VREF = 0.25
 LSB = VREF / 256
@@ -183,3 +183,12 @@ def test_trip_bracket_from_decisions():
         trip_bracket([0.003, 0.001], [2], strobes=2)
     with pytest.raises(ResidueError):
         trip_bracket([0.003], [1], strobes=2)
+
+
+def test_same_trials_stop_at_the_first_other_decision():
+    # 0b10110000 and 0b10100000 part at the fourth decision, so strobes 0 to 3 share their trials
+    assert same_trials([0b10110000, 5], [0b10100000, 5]) == [0, 1, 2, 3] + list(range(8, 16))
+    assert same_trials([0b10100000], [0b10110000]) == [0, 1, 2, 3]
+    assert largest_difference([0.0, 0.5, 0.1], [0.0, 0.0, 0.0], 0.1, only=[0, 2]) == (pytest.approx(1.0), 2)
+    with pytest.raises(ResidueError):
+        same_trials([1, 2], [1])

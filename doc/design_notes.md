@@ -133,6 +133,10 @@ Fix: the row judges the strobes where the transistors' top - ref lies within 8 L
 
 Every case with codes unmoved passes model_agreement, and every case fails the residue row.
 
+The planted characterisation fault takes the array's own top-plate capacitance (48 fF) for the whole parasitic, so the comparator's gate and the switch drop out of the model's denominator and every residue of the model grows by about 7 %. With the patch applied to a copy, model_match at tt read residue_diff_lsb = 0.584 and code_diff_lsb = 0, with all 14 codes equal on both sides.
+
+The comparison sits in model_match, which converts the 14 inputs at every corner, because the transistors then run once a corner for both the codes and the residues. That took model_match at tt from about 3 to 4.1 minutes. The residue row is judged at tt only.
+
 ## Droop holds on one array
 
 The droop deck held vin = 0 and vin = 250 mV on two adc_analog instances. A seed draws in instance order, so the second instance drew other values than a conversion does, and the fitted droop rate mixed two arrays and two switches. The deck now runs both holds on one adc_analog, placed first, in two frames of 1.3 ms, the second with vin = vref. It prints its hold time (hold_us), which the characterisation reads for the droop rate. Strobes are limited to eleven a frame, so none falls in the next frame's sampling.
@@ -153,4 +157,6 @@ A row of our own holds ff at 1.1 V to the specification's 0.25 LSB. At 1.1 V bot
 
 ## Comparator noise through adc_analog
 
-comp_noise measured a comparator of its own between two tpswitch and capdac pairs, so under a seed it drew other devices than the comparator of a conversion. The deck now places adc_analog first and measures its comparator. The plates are reached only through the pins, so the ac input drives vin with sample and track high, and the pair's output noise is referred to the input by the gain from the plates' own top - ref to the pair's drains in an ac run at 1 kHz. The overdrive of the two check decisions comes from sampling vin = +/-0.49 mV and dropping the bottom plates to vss, which leaves about 0.45 mV at the comparator. At tt the estimate is 86.27 uV against 86.23 uV before.
+comp_noise measured a comparator of its own between two tpswitch and capdac pairs, so under a seed it drew other devices than the comparator of a conversion. The deck now places adc_analog first and measures its comparator. The plates are reached only through the pins, so the ac input drives vin with sample and track high, and the pair's output noise is referred to the input by the gain from the plates' own top - ref to the pair's drains in an ac run at 1 kHz. The overdrive of the two check decisions comes from sampling vin = +/-0.49 mV and dropping the bottom plates to vss, which leaves about 0.45 mV at the comparator. At tt the estimate is 86.27 uV against 86.23 uV before, with an integration time of 2.54 us in both.
+
+Under mismatch seed 2 this deck first stopped the characterisation. It checked that frame 1 decided high and frame 2 low, and the offset of that seed's pair is larger than the 0.45 mV of overdrive, so both frames decided alike. The deck now checks only that each strobe splits the latch nodes by more than half the supply. At seed 2 it then gave 76.7 uV with an integration time of 3.04 us (one run by hand on the characterisation's own deck).
