@@ -106,9 +106,9 @@ The first CI run after the bias schematic was drawn with wires stopped with an e
 
 ## Model residues against the transistors
 
-model_match converts 14 inputs on transistors and in the model: the eight code centres and a quarter LSB either side of the 63/64, 127/128 and 191/192 carries. It reads top - ref 2 us before each of the 112 strobes in both, with the model's comparator noise and kT/C off, and prints the largest difference in top-plate LSB. The transistor deck is adc_dc's own, with its input staircase carried on to 14 levels, so the sources, clock, reset, loads and options stay those of adc_dc. The transistors' own top-plate LSB comes from the slope of the first strobe's residue against the input.
+model_match converts 14 inputs on transistors and in the model: the eight code centres and a quarter LSB either side of the 63/64, 127/128 and 191/192 carries. It reads top - ref 2 us before each of the 112 strobes in both, with the model's comparator noise and kT/C off, and prints the largest difference in top-plate LSB. The transistor deck is adc_dc's own, with its input staircase carried on to 14 levels, so the sources, clock, reset, loads and options stay those of adc_dc. The transistors' own top-plate LSB comes from the slope of the first strobe's residue against the input. The transistor figures in this note and the next four come from the extracted array with the other blocks as schematics.
 
-The first comparison over every strobe read 0.26 LSB at tt. The difference grows with the residue, and the transistors always sit closer to ref than the model: about 0.55 % of top - ref up to 40 LSB, falling to 0.1 % at the 112 LSB of the first trial. The input pair's gate capacitance depends on its differential input, so the top plate's parasitic is largest near balance. The model holds one parasitic, which the weights bench takes as the secant over the two MSB steps of about 115 mV each. A charge error in proportion to top - ref changes no sign, so it moves no code.
+The first comparison over every strobe read 0.26 LSB at tt. The difference grows with the residue, and the transistors always sit closer to ref than the model: about 0.55 % of top - ref up to 40 LSB, falling to 0.1 % at the 112 LSB of the first trial. We take this for the comparator's input capacitance, which depends on the pair's differential input and so makes the top plate's parasitic largest near balance. The capacitance itself was not measured against the input. The model holds one parasitic, which the weights bench takes as the secant over the two MSB steps of about 115 mV each. A charge error in proportion to top - ref changes no sign, so it moves no code.
 
 What the transistors leave on their own was measured on the same deck (tt, one run each, outside CI, compared strobe by strobe with the trapezoidal run at reltol 1e-4):
 
@@ -117,9 +117,9 @@ What the transistors leave on their own was measured on the same deck (tt, one r
 | gear, reltol 1e-4 | 0.0034 LSB (3.0 uV) |
 | trapezoidal, reltol 1e-5 | 0.0041 LSB (3.7 uV) |
 
-The kickback left on the top plate (3.4 uV, 0.004 LSB) and the switch injection (under 0.004 LSB) are of the same size. The trapezoidal error of up to 0.16 mV that was feared for eight steps did not appear at this deck's 1 us step.
+The kickback left on the top plate (3.4 uV, 0.004 LSB) and the switch injection (under 0.004 LSB) are of the same size. The trapezoidal error of up to 0.16 mV over eight steps, which the design review estimated, did not appear at this deck's 1 us step.
 
-Fix: the row judges the strobes where the transistors' top - ref lies within 8 LSB of ref, which every conversion reaches by its fifth strobe. A weight, charge or droop error shows there in full, and the parasitic's scale error stays under 0.05 LSB. The figure of the whole run is still printed as residue_diff_all_lsb. At tt the row reads 0.048 LSB (`signoff sim signoff/lastbit.toml model_match --corner tt`), and its bound is 0.1 LSB. We changed the tt parameters by hand and converted again against the same transistor residues (outside CI):
+Fix: the row judges the strobes where the transistors' top - ref lies within 8 LSB of ref, which every conversion reaches by its fifth strobe. A weight, charge or droop error shows there in full, and the parasitic's scale error stays under 0.05 LSB. The figure over every strobe is still printed (residue_diff_all_lsb), and so is the figure on the strobes before the first decision that differs (residue_diff_same_trials_lsb), which separates the array and its charge from the comparator's trip point. model_agreement still reads the code difference on the eight code centres (code_diff_lsb), and the six carry inputs are printed beside it (code_diff_carries_lsb). At tt the row reads 0.048 LSB (`signoff sim signoff/lastbit.toml model_match --corner tt`), and its bound is 0.1 LSB. We changed the tt parameters by hand and converted again against the same transistor residues (outside CI):
 
 | Model parameters | Every strobe | Within 8 LSB | Codes moved |
 |---|---|---|---|
@@ -160,3 +160,22 @@ A row of our own holds ff at 1.1 V to the specification's 0.25 LSB. At 1.1 V bot
 comp_noise measured a comparator of its own between two tpswitch and capdac pairs, so under a seed it drew other devices than the comparator of a conversion. The deck now places adc_analog first and measures its comparator. The plates are reached only through the pins, so the ac input drives vin with sample and track high, and the pair's output noise is referred to the input by the gain from the plates' own top - ref to the pair's drains in an ac run at 1 kHz. The overdrive of the two check decisions comes from sampling vin = +/-0.49 mV and dropping the bottom plates to vss, which leaves about 0.45 mV at the comparator. At tt the estimate is 86.27 uV against 86.23 uV before, with an integration time of 2.54 us in both.
 
 Under mismatch seed 2 this deck first stopped the characterisation. It checked that frame 1 decided high and frame 2 low, and the offset of that seed's pair is larger than the 0.45 mV of overdrive, so both frames decided alike. The deck now checks only that each strobe splits the latch nodes by more than half the supply. At seed 2 it then gave 76.7 uV with an integration time of 3.04 us (one run by hand on the characterisation's own deck).
+
+## Model against transistors under mismatch
+
+`make model-mismatch` runs model_match at tt on mismatch seeds 1 to 3 (MISMATCH_SAMPLES sets the count) through `signoff/mismatch/model_match.toml`, which CI does not read. Each sample characterises the model under its own seed. The weights, droop and comp_noise decks place adc_analog first, so they draw the same devices as the conversions. comp_offset still places its own switches and arrays before its comparator, so the model's trip point is an independent draw of the pair.
+
+Seeds 1 to 5 at tt (`make model-mismatch MISMATCH_SAMPLES=5`):
+
+| Seed | top_ratio, weights | top_ratio, conversions | Model's trip point (comp_offset) | Trip point from the conversions' decisions | Codes, transistors less model | residue_diff_lsb | Within 8 LSB on shared trials |
+|---|---|---|---|---|---|---|---|
+| none | 0.917633 | 0.915319 | +0.006 mV | -0.21 to +0.19 mV | 0 | 0.048 | 0.048 |
+| 1 | 0.918069 | 0.915752 | -0.088 mV | -0.41 to -0.25 mV | 0, and -1 at 64.25, 128.25 and 192.25 LSB | 7.99 | 0.050 |
+| 2 | 0.917314 | 0.915005 | -0.041 mV | +1.57 to +1.96 mV | +2 at every input | 7.98 | 0.042 |
+| 3 | 0.916219 | 0.913920 | +0.510 mV | -0.20 to +0.16 mV | -1 at 10 of 14 inputs | 15.98 | 0.042 |
+| 4 | 0.916561 | 0.914257 | +0.580 mV | -1.34 mV (decisions overlap by 7 uV) | -3 or -2 | 16.02 | 0.033 |
+| 5 | 0.918480 | 0.916162 | +0.943 mV | -3.32 to -3.14 mV | -5 or -4 | 16.03 | 0.035 |
+
+The draws are aligned. In every seed top_ratio moves from its nominal value by the same amount in the characterisation and in the conversions, within 1.5e-5, while the two differ by a constant 0.0023, the parasitic's secant against the slope over the 14 inputs. On the strobes before the first decision that differs, the residues agree within 0.05 LSB in every seed, as at nominal, so the array, its charge and the droop are modelled under mismatch too.
+
+Every failure comes from the trip point. The conversions decide as if the comparator's trip point lay up to 4 mV from what comp_offset finds on its own draws, so the codes move together by up to 5 codes, and the residues part by 8 to 16 LSB from the first decision that differs. model_residue_mismatch fails in all five seeds and model_agreement_mismatch in seeds 2, 4 and 5. Both can hold only once the offset bench places adc_analog first and sees the term that a conversion shows.
