@@ -72,7 +72,7 @@ model-mismatch: all
 	signoff sim $(MISMATCH_CONFIG) model_match --corner tt --samples $(MISMATCH_SAMPLES) -j $(MISMATCH_JOBS) --out $(MISMATCH_RUN) > $(MISMATCH_RUN).log 2>&1 || status=1; \
 	for log in $(MISMATCH_RUN)/spec/model_match/*/command.log; do \
 	  echo "$$log" | tee -a $(MISMATCH_RUN).log; \
-	  grep -E '^(input|largest|[a-z_]+ = )' "$$log" | tee -a $(MISMATCH_RUN).log; \
+	  grep -E '^(input|largest|trip|[a-z_]+ = )' "$$log" | tee -a $(MISMATCH_RUN).log; \
 	done; \
 	grep -h '^row ' $(MISMATCH_RUN).log || echo "model_match: no row printed, see $(MISMATCH_RUN).log"; \
 	exit $$status
