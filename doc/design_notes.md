@@ -210,19 +210,17 @@ Under mismatch seed 2 this deck first stopped the characterisation. It checked t
 
 ## Model against transistors under mismatch
 
-`make model-mismatch` runs model_match at tt on mismatch seeds 1 to 3 (MISMATCH_SAMPLES sets the count) through `signoff/mismatch/model_match.toml`, which CI does not read. Each sample characterises the model under its own seed. The weights, droop and comp_noise decks place adc_analog first, so they draw the same devices as the conversions. comp_offset still places its own switches and arrays before its comparator, so the model's trip point is an independent draw of the pair.
+`make model-mismatch` runs model_match at tt on mismatch seeds through `signoff/mismatch/model_match.toml`, which CI does not read (MISMATCH_SAMPLES sets the count, 3 by default). Each sample characterises the model under its own seed. The weights, comp_offset, droop and comp_noise decks all place adc_analog first, so they draw the same devices as the conversions.
 
-Seeds 1 to 5 at tt (`make model-mismatch MISMATCH_SAMPLES=5`):
+The first run of the target, with the old comp_offset (its own switches and arrays ahead of its comparator), failed in every seed. On the strobes before the first decision that differed the residues agreed within 0.05 LSB, and every failure came from the model's trip point, an independent draw of the pair. With comp_offset on adc_analog the same target passes in every seed. Seeds 1 to 5 at tt (`make model-mismatch MISMATCH_SAMPLES=5 MISMATCH_JOBS=5`, extracted array, about 5 minutes a sample):
 
-| Seed | top_ratio, weights | top_ratio, conversions | Model's trip point (comp_offset) | Trip point from the conversions' decisions | Codes, transistors less model | residue_diff_lsb | Within 8 LSB on shared trials |
-|---|---|---|---|---|---|---|---|
-| none | 0.917633 | 0.915319 | +0.006 mV | -0.21 to +0.19 mV | 0 | 0.048 | 0.048 |
-| 1 | 0.918069 | 0.915752 | -0.088 mV | -0.41 to -0.25 mV | 0, and -1 at 64.25, 128.25 and 192.25 LSB | 7.99 | 0.050 |
-| 2 | 0.917314 | 0.915005 | -0.041 mV | +1.57 to +1.96 mV | +2 at every input | 7.98 | 0.042 |
-| 3 | 0.916219 | 0.913920 | +0.510 mV | -0.20 to +0.16 mV | -1 at 10 of 14 inputs | 15.98 | 0.042 |
-| 4 | 0.916561 | 0.914257 | +0.580 mV | -1.34 mV (decisions overlap by 7 uV) | -3 or -2 | 16.02 | 0.033 |
-| 5 | 0.918480 | 0.916162 | +0.943 mV | -3.32 to -3.14 mV | -5 or -4 | 16.03 | 0.035 |
+| Seed | top_ratio, weights | top_ratio, conversions | Model's trip point (comp_offset) | Trip point from the conversions' decisions | residue_diff_lsb | Codes, transistors against the noiseless model |
+|---|---|---|---|---|---|---|
+| none | 0.917633 | 0.915319 | +0.004 mV | -0.21 to +0.19 mV | 0.048 | equal at all 14 inputs |
+| 1 | 0.918069 | 0.915752 | -0.277 mV | -0.41 to -0.25 mV | 0.050 | equal |
+| 2 | 0.917314 | 0.915005 | +1.601 mV | +1.57 to +1.96 mV | 0.041 | equal |
+| 3 | 0.916219 | 0.913920 | -0.158 mV | -0.20 to +0.16 mV | 0.050 | equal |
+| 4 | 0.916561 | 0.914257 | -1.335 mV | -1.34 mV (decisions overlap by 7 uV) | 0.041 | one code apart at 50.5 LSB |
+| 5 | 0.918480 | 0.916162 | -3.275 mV | -3.32 to -3.14 mV | 0.049 | equal |
 
-The draws are aligned. In every seed top_ratio moves from its nominal value by the same amount in the characterisation and in the conversions, within 1.5e-5, while the two differ by a constant 0.0023, the parasitic's secant against the slope over the 14 inputs. On the strobes before the first decision that differs, the residues agree within 0.05 LSB in every seed, as at nominal, so the array, its charge and the droop are modelled under mismatch too.
-
-Every failure comes from the trip point. The conversions decide as if the comparator's trip point lay up to 4 mV from what comp_offset finds on its own draws, so the codes move together by up to 5 codes, and the residues part by 8 to 16 LSB from the first decision that differs. model_residue_mismatch fails in all five seeds and model_agreement_mismatch in seeds 2, 4 and 5. Both can hold only once the offset bench places adc_analog first and sees the term that a conversion shows.
+The draws are aligned. In every seed top_ratio moves from its nominal value by the same amount in the characterisation and in the conversions, within 1.5e-5, while the two differ by a constant 0.0023, the parasitic's secant against the slope over the 14 inputs. model_residue_mismatch read 0.041 to 0.050 LSB against its 0.1 LSB bound, and model_agreement_mismatch 0 or 1 code, with noise on in the model (the noisy model moved one code in seeds 4 and 5). In seed 4 the trip point sits within 7 uV of a decision's top - ref, which is why the noiseless model and the transistors part at one input there.
