@@ -59,10 +59,10 @@ $(CROSSING_BENCHES:%=crossings-%): crossings-%: all
 	exit $$status
 
 # MODEL UNDER MISMATCH
-# Run outside CI. Each sample characterises the model under its own seed and converts the 14 inputs on transistors.
-# The figures of every sample are added to the log, failures too.
-MISMATCH_CONFIG := signoff/mismatch/model_match.toml
-MISMATCH_SAMPLES ?= 3
+# CI runs three seeds. This target runs more, outside CI. Each sample characterises the model under its own seed
+# and converts the 14 inputs on transistors, and the figures of every sample are added to the log, failures too.
+MISMATCH_CONFIG := signoff/lastbit.toml
+MISMATCH_SAMPLES ?= 5
 MISMATCH_JOBS ?= 2
 MISMATCH_RUN := build/mismatch/model_match
 

@@ -210,7 +210,7 @@ Under mismatch seed 2 this deck first stopped the characterisation. It checked t
 
 ## Model against transistors under mismatch
 
-`make model-mismatch` runs model_match at tt on mismatch seeds through `signoff/mismatch/model_match.toml`, which CI does not read (MISMATCH_SAMPLES sets the count, 3 by default). Each sample characterises the model under its own seed. The weights, comp_offset, droop and comp_noise decks all place adc_analog first, so they draw the same devices as the conversions.
+Two rows of our own, model_residue_mismatch and model_agreement_mismatch, judge model_match at tt on mismatch seeds 1 to 3 in CI, and `make model-mismatch` runs more seeds outside CI (MISMATCH_SAMPLES sets the count, 5 by default). Each sample characterises the model under its own seed. The weights, comp_offset, droop and comp_noise decks all place adc_analog first, so they draw the same devices as the conversions.
 
 The first run of the target, with the old comp_offset (its own switches and arrays ahead of its comparator), failed in every seed. On the strobes before the first decision that differed the residues agreed within 0.05 LSB, and every failure came from the model's trip point, an independent draw of the pair. With comp_offset on adc_analog the same target passes in every seed. Seeds 1 to 5 at tt (`make model-mismatch MISMATCH_SAMPLES=5 MISMATCH_JOBS=5`, extracted array, about 5 minutes a sample):
 
