@@ -1,4 +1,4 @@
-lastbit comp_noise: input-referred noise of the comparator over its integration time, an estimate from .noise
+lastbit comp_noise
 
 .include ../spice/adc_analog.spice
 

@@ -1,4 +1,4 @@
-lastbit comp_offset: trip point of one mismatch sample at the MSB decision of a conversion
+lastbit comp_offset
 
 .include ../spice/adc_analog.spice
 

@@ -1,4 +1,4 @@
-lastbit droop: top plate held for one conversion after the cycle-1 trial, at vin = 0 and then at vin = 250 mV
+lastbit droop
 
 .include ../spice/adc_analog.spice
 

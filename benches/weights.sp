@@ -1,4 +1,4 @@
-lastbit weights: bit weights through adc_analog, major carry steps and top-plate capacitance
+lastbit weights
 
 .include ../spice/adc_analog.spice
 

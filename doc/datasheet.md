@@ -1,6 +1,6 @@
 # lastbit datasheet
 
-lastbit is an 8-bit, 1 kS/s charge-redistribution SAR ADC for the sensing channel of an implantable cardiac monitor, in SKY130. It converts 0 to 250 mV against a 250 mV reference from one 10 kHz clock, runs from 1.1 to 1.3 V over 0 to 70 C, and draws about 126 nW at 1.2 V and 27 C. A binary-weighted array of 256 MIM units samples the input on its bottom plates and is its own DAC. One latched comparator decides each bit against a second, equal array held at vcm, and the conversion logic is synthesised on sky130_fd_sc_hd.
+lastbit is an 8-bit, 1 kS/s charge-redistribution SAR ADC for the sensing channel of an implantable cardiac monitor, in SKY130. It converts 0 to 250 mV against a 250 mV reference from one 10 kHz clock, runs from 1.1 to 1.3 V over 0 to 70 C, and draws about @POWER@ nW at 1.2 V and 27 C. A binary-weighted array of 256 MIM units samples the input on its bottom plates and is its own DAC. One latched comparator decides each bit against a second, equal array held at vcm, and the conversion logic is synthesised on sky130_fd_sc_hd.
 
 ## Pins
 
@@ -30,49 +30,95 @@ After rst_n rises, the second rising clock edge frees the logic in cycle 9, and 
 
 ## Specification
 
-Every figure on this page, except where it says otherwise, comes from one run of `.ci/run` in a clean clone on 2026-12-25, whose time the README records. Each row is judged by `signoff run signoff/lastbit.toml` at three corners: tt (1.2 V, 27 C), ss (1.1 V, 0 C, res and cap high) and ff (1.3 V, 70 C, res and cap low). Rows on transistors simulate the extracted capacitor array with the other analog blocks as schematics. Model rows run the real-number model with parameters taken from those blocks at the same corner.
+Every figure on this page, except where it names another command, comes from the clean-clone run of `.ci/run` that the README records under CI. Each row is judged by `signoff run signoff/lastbit.toml` at three corners: tt (1.2 V, 27 C), ss (1.1 V, 0 C, res and cap high) and ff (1.3 V, 70 C, res and cap low). Rows on transistors simulate the extracted capacitor array with the switches, comparator and bias as schematics. Model rows run the real-number model with parameters taken from those blocks at the same corner and seed.
 
 | Row | Limit | Result | Worst at | Margin | From |
 |---|---|---|---|---|---|
-| Codes wrong at eight code centres (16 to 240 with 127/128), typical | 0 | 0 | tt | exact | transistors, extracted array |
-| Largest error after mean removal, every corner | 2 LSB | 0 LSB | tt, ss, ff | 2 LSB | transistors, extracted array |
-| The same under mismatch, 5 seeds a corner | 2 LSB | 0.625 LSB | tt, seed 4 | 1.375 LSB | transistors, extracted array |
-| Comparator resolves +/-0.49 mV after the strobe | 40 us | 6.0 us | ss (4.6 us tt, 3.3 us ff) | 34.0 us | schematic, inputs on the extracted array |
-| Comparator offset at 3 sigma, 30 seeds | +/-6 mV | -2.6 / +2.9 mV | tt | 3.1 mV | schematic, inputs on the extracted array |
-| Top-plate droop over one conversion, 70 C | 0.25 LSB | 0.0023 LSB | ff | 0.248 LSB | extracted array with the schematic switch and comparator |
-| Bias within 5 % after a 100 us supply ramp | 2 ms | 0.090 ms | ss | 1.91 ms | schematic |
-| Total power at 1.2 V, 27 C, 1 kS/s, logic as kit cells | 500 nW (stretch 250 nW) | 126 nW | tt | 374 nW (stretch 124 nW) | transistors, extracted array |
-| DNL from a code-density ramp | 0.5 LSB | 0.12 LSB | ff (0.10 tt, 0.11 ss) | 0.38 LSB | model |
-| INL from a code-density ramp, stretch | 0.25 LSB | 0.15 LSB | ff (0.13 tt, 0.12 ss) | 0.10 LSB | model |
-| Model against transistors on the eight inputs | 1 LSB | 0 LSB | tt, ss, ff | 1 LSB | model and transistors, extracted array |
-| Logic bench failures | 0 | 0 (468 conversions) | | | RTL around the model, Icarus |
-| Unknown outputs after reset | 0 | 0 | | | RTL, Icarus |
-| Routing violations | 0 | 0 | | | stock OpenROAD flow, sky130hd |
-| Worst setup slack, 5 % derate | 0 ns | 49993 ns | slow Liberty | 49993 ns | routed logic, OpenSTA |
-| Worst hold slack, 5 % derate | 0 ns | 0.209 ns | fast Liberty | 0.209 ns | routed logic, OpenSTA |
-| Top-plate capacitance besides the bottom plates (the plan's budget, not a row of the specification) | 250 fF | 221 fF | ff (219 tt, 217 ss) | 29 fF | extracted array with the schematic comparator and switch |
+@SPEC_TABLE@
 
-The last row is our own, taken from the plan's budget, so that at least 88 % of each step reaches the comparator at ff (0.900 is reached). No Liberty below 1.28 V ships for sky130_fd_sc_hd, so the slow timing corner is ss at 1.28 V and -40 C, the lowest that does. The fast one is ff at 1.95 V and -40 C.
+The rows marked "ours" are not in the specification. They hold what the specification's rows rest on:
 
-The DNL and INL rows are read from 20480 conversions of a ramp from 2 LSB below zero to 2 LSB above full scale, at least 69 hits a code, with noise on. One run outside CI took the same tt parameters with the comparator noise and kT/C set to zero. It read 0.086 LSB of DNL at code 127, the step error of the 127/128 carry in the extracted array, and 0.044 LSB of INL. The rest of the DNL shown comes from the noise of the record.
+- The top-plate capacitance besides the bottom plates is held to 250 fF, so that at least 88 % of each step reaches the comparator at ff and the smallest step keeps about 0.9 mV.
+- The swing row checks the comparator's decisions with the top plate 0.12 V either side of ref, beyond the largest excursion of the MSB trial (about 0.115 V).
+- The droop row at 1.1 V holds the specification's droop limit at the lowest supply, where the off top-plate switch leaks most.
+- The residue rows compare top - ref before each strobe on transistors and in the model, within 8 LSB of the decision, over 14 inputs, at nominal and on three mismatch seeds. The bound of 0.1 LSB sits above the transistors' own solver error, kickback and injection (about 0.004 LSB each) and the model's constant top-plate parasitic (up to 0.05 LSB near the decision), and below the 0.14 LSB that an MSB weight 0.2 unit off leaves.
 
-## Noise
+No Liberty below 1.28 V ships for sky130_fd_sc_hd, so the slow timing corner is ss at 1.28 V and -40 C, the lowest that does. The fast one is ff at 1.95 V and -40 C.
 
-The transistors are silent in transient, so noise is an estimate. The comparator's input noise comes from `.noise` on the pair and its tail with both arrays in place, integrated over the time that the pair's current integrates on the latch nodes after the strobe. The model adds it at each decision and draws the kT/C of both arrays once a conversion.
+## Offset under mismatch
+
+The comparator's offset moves every code by the same amount, so it shows as an offset error of the whole ADC and mean removal takes it out of the error rows. The ADC's own offset error, the mean of code less expected code over the eight inputs of adc_dc, reads as follows under the five mismatch seeds of each corner (transistors, extracted array):
+
+@OFFSET_TABLE@
+
+The comparator_offset row searches the trip point at the MSB decision of a conversion, on the same adc_analog and therefore the same draws as adc_dc, and the two agree within 0.35 LSB at every seed at tt. Its 30 samples give a mean of @OFFSET_MEAN@ mV and a sigma of @OFFSET_SIGMA@ mV. Nearly all of it is the input pair's threshold mismatch, as the design notes show.
+
+## Droop over the supply range
+
+The off top-plate switch leaks most at ff, 70 C and the lowest supply, where its pfet has the least reverse gate bias. The droop deck holds the cycle-1 pattern for 1 ms at vin = 0 and then at vin = 250 mV on one adc_analog and prints the larger drift in top-plate LSB (extracted array, switch and comparator as schematics).
+
+| Supply at ff, 70 C | droop_lsb | Drift at vin = 0 | Drift at vin = 250 mV | Run |
+|---|---|---|---|---|
+@DROOP_TABLE@
+
+The worst droop over the supply range is @DROOP_WORST@ LSB at 1.1 V, against the specification's 0.25 LSB. The 1.2 V figure comes from `signoff sim signoff/lastbit.toml droop --corner ff --at vdd=1.2`, outside CI.
+
+## Linearity and the model
+
+DNL and INL come from 20480 conversions of a ramp through the real-number model, from 2 LSB below zero to 2 LSB above full scale, at least 69 hits a code, with noise on. The model (`model/adc_model.sv`) converts with the same RTL as the transistors. At each trial it takes
+
+    top - ref = (sum of w_k * v_bot_k - vin_sampled * sum of w_k) / (C_array + C_parasitic) + v_droop + v_ktc
+
+and decides comp = 1 when top - ref plus the comparator's noise lies below the comparator's trip point. vin is sampled when track falls, the droop follows d(top - ref)/dt = -droop_rate * (top - ref), and the kT/C of both arrays is drawn once a conversion. Each of model_linearity and model_match characterises the blocks at its own corner and seed through `model/characterise.py`, which runs the project's own decks: the weights through adc_analog (weights), the trip point at the MSB decision of a conversion (comp_offset), the droop rate fitted through zero to the two signed drifts (droop), and the comparator's noise from `.noise` (comp_noise, an estimate).
+
+| Parameter (model_linearity's characterisation) | tt | ss | ff |
+|---|---|---|---|
+@MODEL_TABLE@
+
+The drifts lie near the solver's error at the deck's settings, so the droop term moves no code at these corners. The weights bench's 127/128 step error (below) is the DNL that the array itself leaves at code 127. The rest of the DNL shown comes from the noise of the record.
+
+model_match converts 14 inputs on transistors and in the model at every corner: the eight code centres, whose codes the model_agreement row compares, and inputs a quarter LSB either side of the 63/64, 127/128 and 191/192 carries. At tt it also compares top - ref before each of the 112 strobes, with the model's noise and kT/C off, in top-plate LSB taken from the transistors' own first-trial slope.
+
+| Figure (model_match at tt) | Nominal | Seeds 1 to 3 |
+|---|---|---|
+@MATCH_TABLE@
+
+## Capacitor array
+
+| Check or figure | Result |
+|---|---|
+| DRC, KLayout deck and Magic's full rules | no violation |
+| LVS against the schematic (Magic and Netgen) | 324 devices and 11 ports match |
+| Area | 7351 um2 (105.5 x 69.6 um) |
+| Extracted wiring capacitance | 666 fF in all: 278 fF between bottom-plate lines, 211 fF from them to vss and the substrate, 118 fF on the top plate (70 fF of it to the bottom plates, which adds to the weights), and 58 fF between the substrate and vss |
+
+Each bit's weight is taken through adc_analog on the extracted array, with vin sampled at the bit's nominal weight so that the top plate returns near vcm. Weights are in units of a 256-unit array.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| Comparator input noise density, white part (estimate) | 194 nV/rtHz | 198 nV/rtHz | 193 nV/rtHz |
-| Integration time after the strobe | 2.5 us | 3.0 us | 2.0 us |
-| Comparator noise at each decision (estimate) | 86 uV rms | 80 uV rms | 98 uV rms |
-| kT/C of both arrays, once a conversion | 56 uV rms | 49 uV rms | 65 uV rms |
-| Both together, in top-plate LSB | 0.12 LSB rms | 0.10 LSB rms | 0.13 LSB rms |
+@WEIGHTS_TABLE@
 
-With the pair at 12/5 um, before it was shortened, the flicker corner lay near 80 Hz and added under 1 % to the variance (one run outside CI). It was not taken again for 12/4 um.
+Nearly all of the top-plate load outside the array is the comparator's input gate.
+
+## Conversion logic
+
+The logic bench (`benches/logic_bench.sv`) runs the RTL around the model with ideal weights, no trip point, droop or comparator noise, and kT/C at 27 C. It converts every code centre, both ends and inputs beyond them, and the 127/128 carry in both directions, checking each code and the cycle sequence. Its reset test holds rst_n low from time zero with the clock running, watches every output for unknowns, and then releases rst_n at ten phases of the clock (0, +/-0.5, +/-1, +1.5 and +/-10 ns and +/-25 us around the rising and falling edges), each followed by a checked first conversion. Icarus models no recovery window, so the test shows that every register leaves reset on the same edge at every phase, not the split release itself.
+
+The flow script (`syn/logic_flow.py`) runs the stock OpenROAD flow on sky130hd with CORNERS = slow fast and a hold margin, then times the routed netlist with OpenSTA at the slow and the fast Liberty in turn with a 5 % derate. The stock flow replaces the RTL's clock buffer with its own clock tree, so the routed netlist is not the Yosys netlist that the power bench simulates.
+
+## Noise
+
+The transistors are silent in transient, so noise is an estimate. The comparator's input noise comes from `.noise` on the comparator of adc_analog, with the pair's and the tail's own contributions referred to the input by the gain from top - ref to the pair's drains. It is integrated over the time that the pair's current integrates on the latch nodes after the strobe. The model adds it at each decision and draws the kT/C of both arrays once a conversion.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+@NOISE_TABLE@
+
+The variance is the density weighted by the integration window's sinc squared, from 1 Hz up, so the pair's flicker noise is in it.
 
 ## Curves
 
-The plots are made by `doc/datasheet_plots.py` (`make datasheet`) from the folders of the CI run named above. DNL and INL come from the model, the comparator's decisions from the schematic with its inputs held on the extracted array, the bias start-up from the schematic, and the conversion trace from the whole ADC on transistors with the extracted array (adc_dc at tt).
+The plots are made by `doc/datasheet_plots.py` (`make datasheet`) from the run folders of the CI run named above. DNL and INL come from the model, the comparator's decisions from the schematic with its inputs held on the extracted array, the bias start-up from the schematic, and the conversion trace from the whole ADC on transistors with the extracted array (adc_dc at tt).
 
 ![DNL and INL from the model](datasheet_linearity.png)
 

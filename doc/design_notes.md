@@ -74,9 +74,9 @@ Under d_cosim a second problem showed. Icarus sets every input to 0 before time 
 - The first layout fault run gave a short between bot5 and bot6 instead of a missing unit. Magic's `load` had found the capdac.mag of the run before in the build folder and the script painted over it, so the old via to bit 6's line stayed. The script now saves no .mag and the Makefile removes any old one, so every run starts from an empty cell. LVS then reports 31 units on bot6 and 17 on bot5.
 - The first extraction gave carry errors of -0.035 LSB at 63/64 and -0.090 LSB at 127/128 (weights from the extracted coupling to the top plate). The lines next to the two capm edges of a channel coupled to the top plate along their whole length, and those places held bits 1 and 0. The line order now puts vss and bits 8 and 7 at the edges. The first core row also lacked the strap over the gap below it, which every other row has. Straps that started over the south dummies gave -0.005 and -0.083 LSB but added 6.5 fF to the top plate, most of it over the dummies' capm. The straps now start half-way across that gap, which keeps the same carry errors for 0.7 fF. The weights bench then reads -0.005 and -0.082 LSB at tt. What is left comes from the core's edge units, whose neighbours on one side are dummies with their top plates on vss.
 
-## Top-plate parasitic over the plan's budget
+## Top-plate parasitic over its 250 fF limit
 
-The plan gives the top plate 250 fF besides the bottom plates, the comparator's gate included, so that at least 88 % of each step reaches the comparator at ff. The weights bench on the extracted array reads 263 fF at tt and 266 fF at ff. About 216 fF of it lies outside the array, mostly in the comparator's input pair, whose gate area is set by the offset row. Three layouts were measured with the weights bench at ff:
+The top plate may carry 250 fF besides the bottom plates, the comparator's gate included, so that at least 88 % of each step reaches the comparator at ff. The weights bench on the extracted array reads 263 fF at tt and 266 fF at ff. About 216 fF of it lies outside the array, mostly in the comparator's input pair, whose gate area is set by the offset row. Three layouts were measured with the weights bench at ff:
 
 | Layout | c_parasitic_ff at ff | top_ratio at ff |
 |---|---|---|
