@@ -8,7 +8,8 @@ lastbit power: supply energy over two conversions at 1 kS/s, logic as kit cells
 
 * The kit cells' inner nodes hold less charge than the default chgtol, and the default trtol lets a step run
 * across a clock edge. Without both a flip-flop output can flip at a breakpoint and the state ring loses its bit.
-.option chgtol=1e-15 trtol=1
+* KLU factors the 7444 equations in a third of the default solver's time.
+.option chgtol=1e-15 trtol=1 klu
 
 * SUPPLIES AND REFERENCES
 vsupply supply 0 {vdd}
@@ -45,6 +46,7 @@ cready ready 0 5f
 
 .control
 save v(data7) v(data6) v(data5) v(data4) v(data3) v(data2) v(data1) v(data0) v(ready) v(vdd) v(supply) v(refsrc) v(cmsrc) i(vsupply) i(vrefsrc) i(vcmsrc) @m.xdut.xana.xcmp.xmtail1.msky130_fd_pr__nfet_01v8[id] @m.xdut.xana.xcmp.xmtail2.msky130_fd_pr__nfet_01v8[id] @m.xdut.xana.xcmp.xmtail3.msky130_fd_pr__nfet_01v8[id]
+* Keep the step limit at the 1 us print step. With 10 us the logic gave codes 63, 170 and 170.
 tran 1u 3.26m
 
 * energy from every bench source over the last two conversions
