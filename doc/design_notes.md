@@ -103,3 +103,43 @@ Fix: the deck keeps track high and strobe low for the operating point and sums o
 ## Planted bias fault after the redraw
 
 The first CI run after the bias schematic was drawn with wires stopped with an error in the fault check, because the patch of the bias start-up fault still changed the label that the old drawing had on the kick device's drain. The drain now reaches vbn by a wire. The patch replaces that wire with a label on vp, which netlists as the same fault (M6's drain on vp), and bias_startup at tt then printed no settling time, as before.
+
+## Run time of adc_dc
+
+Design review finding 28 recorded about 4.3 minutes an adc_dc run in the CI run of release 0.3. We timed the deck through `signoff sim signoff/lastbit.toml adc_dc --corner tt --samples 5 -j 1`, then `--corner ss,ff`, one run at a time while other simulations shared the machine. Each run took 80 to 96 s at tt, ss and ff and under seeds 1 to 5 at tt, and 96 to 134 s under the ss and ff seeds, when the machine was busier. The processor time of each run equals its wall time, and mismatch samples are no slower than the nominal run. ngspice runs on one thread (the d_cosim thread stays idle), and the other tools of a signoff run take one thread each (OpenROAD reports one thread, KLayout DRC runs with threads=1). We could not reproduce the 4.3 minutes, and no run folder of that CI run is left to read.
+
+ngspice's own account of one tt run (`rusage all` added to signoff's deck) shows where the time goes:
+
+| Item | Value |
+|---|---|
+| Circuit equations | 1443 |
+| Accepted and rejected steps | 28285 and 6574 |
+| Newton iterations | 109880 |
+| Device evaluation, factoring, solving | 61 s, 15.7 s, 4.8 s of 92 s |
+
+The `tran 1u 8.26m` line gives no step limit, so ngspice takes the 1 us print step as the limit, and the steps through the quiet part of each half-cycle are capped there.
+
+We tried a 10 us step limit with the print step unchanged. Accepted steps fell to 22303 and iterations by a tenth. The steps left are mostly at the clock and bridge edges, where 9120 are shorter than 1 ns. 17 of the 18 runs printed the same codes, with top_last_mv within 1.8 uV. Under seed 4 at tt the input at 205.5 LSB came out 203 instead of 204, so error_lsb read 0.75 instead of 0.625 LSB. Before that conversion's bit-2 strobe, top - ref was -1.3380 mV in one run and -1.3379 mV in the other, and the comparator decided differently. Its trip point lies between the two, far inside the solver's error, so either code is as good as the other.
+
+Fix: the deck keeps the 1 us limit and selects KLU, which factors and solves this matrix in three quarters of the default solver's time (15.2 s against 20.5 s in one tt run each), about 5 s of a run. All 18 runs (`signoff sim signoff/lastbit.toml adc_dc --corner tt,ss,ff --samples 5 -j 1`) printed the same codes and error_lsb as before, top_last_mv within 0.014 uV, and the waveform file that the datasheet plots within 2 uV. Note that the seed 4 code will move again with any change that touches the integration.
+
+ngspice 45 sets no breakpoint at the end of a PULSE source's first edge in about one period in eight (72 of 82 rising edges were resolved in a deck that holds the bench clock alone). At such an edge the step after the edge's start runs 0.1 of the step limit across it, so the RTL sees that rising edge up to 0.1 us late. What the edge starts (bottom plates, track, the end of strobe) moves with it, and 49 us of the half-cycle remain.
+
+## Run time of the power bench
+
+The power deck (logic as kit cells) took 17.4 minutes at tt through `signoff sim signoff/lastbit.toml power --corner tt -j 1`, for 126.37 nW with a tail of 75.02 nA. A run of the first 0.46 ms of signoff's deck with `rusage all` showed 7444 circuit equations, about 9 ms a Newton iteration, and 62 % of the time in device evaluation and 25 % in factoring. Nearly half of the accepted steps fall within 2 us after a rising clock edge, where the flip-flops switch over about 5 ns in steps of 10 to 20 ps.
+
+The record cannot be shorter. It holds the 250 us reset, one conversion for the bias and the arrays to settle, and the two conversions whose energy is integrated, and the guard reads all three codes. Each change below was run once at tt over the whole record, on a machine shared with other simulations. The first two rows are `signoff sim` runs of the deck before and after, the others ran by hand on signoff's deck:
+
+| Change to the deck | Codes (85, 170, 42) | Tail | power_nw | Run time |
+|---|---|---|---|---|
+| none (chgtol 1e-15, trtol 1, 1 us step limit, default solver) | right | 75.02 nA | 126.3715 | 17.4 min |
+| KLU | right | 75.02 nA | 126.3711 | 13.1 min |
+| KLU, 10 us step limit | 63, 170, 170 | 74.85 nA | none | 12.7 min |
+| KLU, 10 us step limit, reltol 1e-3 | 0, 0, 0 | 75.98 nA | none | 5.6 min |
+| KLU, default chgtol and trtol, clock as a PWL with every corner written out | 1, 31, 1 | 75.42 nA | none | 6.1 min |
+| KLU, chgtol 1e-15, default trtol, the same PWL clock | 85, 143, 42 | 74.90 nA | none | 9.6 min |
+
+The PWL clock was tried because ngspice misses some of the PULSE clock's edge breakpoints (see the adc_dc note). With every edge resolved the kit cells still need both tolerances, so resolving the edges alone does not keep the ring right.
+
+Fix: the deck selects KLU, which factors the 7444 equations in a third of the default solver's time, and keeps its tolerances and the 1 us step limit. The run is a quarter shorter, and power_nw moved by 0.0004 nW.
