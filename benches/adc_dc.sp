@@ -1,4 +1,4 @@
-lastbit adc_dc: eight DC inputs at code centres, codes and error after mean removal
+lastbit adc_dc
 
 .include ../spice/adc.spice
 .include ../spice/adc_analog.spice

@@ -12,6 +12,9 @@ lastbit droop
 .param vcm=0.55 vref=0.25 vdd=1.2
 .param frame=1.3m
 
+* KLU solves this deck in about two thirds of the default solver's time.
+.option klu
+
 * SUPPLIES AND REFERENCES
 vsupply supply 0 {vdd}
 rsupply supply vdd 10

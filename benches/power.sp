@@ -1,4 +1,4 @@
-lastbit power: supply energy over two conversions at 1 kS/s, logic as kit cells
+lastbit power
 
 .include ../spice/adc_gates.spice
 .include ../spice/adc_analog.spice
