@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who had only the specification and the plan. Each finding came with a failing case worked through step by step. Findings 1 to 9 were checked against the kit's model cards or the sign-off tool's documentation before the plan was changed. Findings 10 and 11 came from a second reading of the plan, with nothing simulated, and were taken into the design as they stand. No limit was eased. The table keeps the failing case, its severity, the fix and the test or run that covers it.
+The plan was reviewed before any design work by reviewers who had only the specification and the plan. Each finding came with a failing case worked through step by step. Findings 1 to 9 were checked against the kit's model cards or the sign-off tool's documentation before the plan was changed. Findings 10 and 11 came from a second reading of the plan, with nothing simulated, and were taken into the design as they stand. No limit was eased.
 
 .. list-table::
    :header-rows: 1
@@ -151,3 +151,88 @@ Other repairs from the review of the first release:
    * - adc_dc and power each carried their own loop that reads the data bits into codes.
      - One include file, ``benches/codes.inc``, reads and prints the codes for both decks.
      - adc_dc and power at tt print the same figures as before.
+
+Review of the landed releases 0.2 and 0.3
+-----------------------------------------
+
+The landed design was read and run at tt, ss, ff and at ff with 1.1 V, with decks written for the review, and every claim of the documents was held against the code and a clean-clone CI run. No limit was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 26 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 19
+     - model_agreement cannot fail for a model error under half an LSB. model_match converted only code centres, so a model whose MSB weight is 0.45 unit off (DNL 0.49 LSB) returns the same eight codes.
+     - high
+     - model_match converts 14 inputs at every corner: the eight code centres and a quarter LSB either side of the 63/64, 127/128 and 191/192 carries. At tt it also reads top - ref 2 us before each strobe on transistors and in the model, with the model's noise and kT/C off, and prints the largest difference in top-plate LSB. A row of our own holds it to 0.1 LSB on the strobes within 8 LSB of the decision. Far from the decision the model's constant parasitic differs from the pair's input capacitance by up to 0.26 LSB, which moves no code, and that figure is printed beside it.
+     - model_residue (tt) and model_agreement (every corner). The planted fault ``model_parasitic_array_only`` takes the array's own 48 fF for the whole top-plate parasitic. Its codes stay equal and the residue row fails (0.58 LSB). ``make model-mismatch`` runs the comparison under mismatch seeds, outside CI, with its results in the README.
+   * - 20
+     - The comparator's offset in a conversion looked about twice what comp_offset measured (about 2.0 mV of sigma from adc_dc's code shifts in five seeds, against 0.92 mV from 30 single-strobe searches).
+     - high
+     - Traced by holding one block at a time on its nominal draw under adc_dc's own seeds: the whole shift follows the input pair's threshold mismatch, and a single strobe on the same draws lands inside the bracket of the conversion's 64 decisions in all five seeds. The old bench drew other devices than adc_dc under the same seed (finding 26). No circuit change was needed. comp_offset now places adc_analog first and searches the trip point at the MSB decision of a conversion, with the logic's timing and edges, in about 15 s a sample.
+     - comparator_offset on the new bench (30 samples). The bench's offset and adc_dc's code shift agree within 0.35 LSB in seeds 1 to 5 (design notes). The datasheet gives the ADC's offset error under mismatch.
+   * - 21
+     - Droop was held to its row only at ff and 1.3 V. At ff, 1.1 V, 70 C it is 0.112 LSB.
+     - medium
+     - A row of our own runs the droop deck at ff with vdd = 1.1 V against the specification's 0.25 LSB. The model keeps its droop rate fitted through zero, because at the sign-off corners the drifts move no code.
+     - top_plate_droop_low_supply. The datasheet gives the droop at 1.1, 1.2 and 1.3 V.
+   * - 22
+     - CI took 26 to 49 minutes against the 30-minute aim, with the power bench at 16 to 28 minutes on one thread.
+     - medium
+     - The power bench and adc_dc solve with KLU, which took the power bench from 17.4 to 13.1 minutes on one thread and adc_dc about 5 s shorter with every printed figure unchanged. The lock lists the power rows first, so the power bench starts first. Its record cannot be shorter (reset, one settling conversion and the two conversions whose energy is integrated), and its tolerances and 1 us step limit keep the kit-cell state ring right, as the design notes show. The 4.3 minutes an adc_dc run was not reproduced: 80 to 134 s a run here, on one thread.
+     - The README's CI time, power bench time and budget table.
+   * - 23
+     - Texts that claimed more than was run: the power guard's coverage, the seed 4 explanation, two review rows still pending, the tt noise figure, the array's wiring split, one-off figures without a command, the polarity fault's comment, the note on ``>`` in ``if``, the unjudged swing_wrong, the logic test's ``int`` argument, the droop hold time copied by hand.
+     - low
+     - Each text corrected or given its command. comparator_swing, a row of our own, judges swing_wrong at every corner. The logic test takes its argument as a four-state vector, so an unknown output fails it. The droop deck prints its hold time and the characterisation reads it.
+     - A reading of the changed texts. comparator_swing, and the logic test (an unknown against a known value fails, checked once with a three-case test).
+   * - 24
+     - Nothing shows that the bias's beta-multiplier loop is stable.
+     - low
+     - None needed. With K = 8 in weak inversion the loop gain broken at M2's gate is 1/(1 + n ln 8), about 0.25 at every corner whatever R, supply or temperature, so a loop-gain row could not fail, and a dead core would read 0 and pass. The risk is the choice of operating point.
+     - bias_startup at every corner.
+   * - 25
+     - The documents departed from the style of the project: the README repeated the datasheet's tables and the history of the offset and the top-plate budget, documents opened with outlines, design limits were cited from the plan, deck titles summarised their steps, and some comments restated the line below.
+     - low
+     - The README keeps a short results table and points to the datasheet, limits of our own are stated with their reasons, deck titles are short, and the outlines and restating comments are gone.
+     - A reading of the changed texts.
+
+Review of the plan for releases 0.4 and 0.5
+-------------------------------------------
+
+One review read the plan for these releases against the landed decks and signoff's scheduler. No limit was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 26 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 26
+     - Draws follow instance order, so comp_offset's comparator was not adc_dc's comparator under the same seed, and the droop deck's two adc_analog instances drew differently from each other. A model_match under mismatch could not pass even for a perfect model.
+     - high
+     - Every deck that characterises a block for the model places adc_analog first and drives its pins: weights, comp_offset, droop (both holds in turn on one instance) and comp_noise.
+     - ``make model-mismatch``: top_ratio moves by the same amount from nominal in the weights deck and in the conversions, within 1.5e-5, in seeds 1 to 5, and comp_offset reads the same pair thresholds as adc_dc at seeds 2 and 5.
+   * - 27
+     - An offset bench that searches over whole conversions would cost about 215 core-minutes.
+     - high
+     - The search runs cycles 0 and 1 of a conversion only, eleven steps of 201 us each, since the trace showed that nothing later in a conversion moves the trip point.
+     - comparator_offset, about 15 s a sample (the README's budget).
+   * - 28
+     - Release 0.4's additions would overrun 30 minutes by arithmetic alone.
+     - high
+     - A budget in core-minutes for every run, the fault stage and each configuration (README). The offset bench takes about 15 s a sample, the residue comparison sits inside model_match, which already runs the transistors, and the droop deck solves with KLU, so the runs of this release fit beside the power bench.
+     - The README's budget table and CI time.
+   * - 29
+     - An extracted comparator renumbers its devices, so the power bench's tail current and comp_noise's device noise, both read by device name, would void their runs once the comparator is drawn.
+     - high
+     - Not yet fixed. Both benches must read nets and ports before the comparator's layout key lands, in release 0.5. It stands in the open items.
+     - power and comp_noise on the extracted comparator, with release 0.5.

@@ -1,4 +1,4 @@
-logic gates smoke run: synthesised sar_logic as kit cells around the stand-in of adc_analog
+lastbit logic smoke, kit cells
 
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice

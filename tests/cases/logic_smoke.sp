@@ -1,4 +1,4 @@
-logic smoke run: sar_logic through d_cosim around the stand-in of adc_analog
+lastbit logic smoke, RTL through d_cosim
 
 .include $ROOT/build/logic/smoke/adc.spice
 .include $ROOT/tests/cases/adc_analog_standin.spice

@@ -1,6 +1,6 @@
 # Design notes
 
-Each entry is a failure met while designing, with its cause and the fix. Figures come from the schematic (xschem netlists with estimated wire loads) through `signoff sim`.
+Figures come from `signoff sim` unless a note names another run. Until the array was drawn they are from the schematic (xschem netlists with estimated wire loads), and from then on from the extracted array with the other blocks as schematics.
 
 ## Comparator hysteresis from the SR latch on the latch nodes
 
@@ -166,7 +166,7 @@ What the transistors leave on their own was measured on the same deck (tt, one r
 
 The kickback left on the top plate (3.4 uV, 0.004 LSB) and the switch injection (under 0.004 LSB) are of the same size. The trapezoidal error of up to 0.16 mV over eight steps, which the design review estimated, did not appear at this deck's 1 us step.
 
-Fix: the row judges the strobes where the transistors' top - ref lies within 8 LSB of ref, which every conversion reaches by its fifth strobe. A weight, charge or droop error shows there in full, and the parasitic's scale error stays under 0.05 LSB. The figure over every strobe is still printed (residue_diff_all_lsb), and so is the figure on the strobes before the first decision that differs (residue_diff_same_trials_lsb), which separates the array and its charge from the comparator's trip point. model_agreement still reads the code difference on the eight code centres (code_diff_lsb), and the six carry inputs are printed beside it (code_diff_carries_lsb). At tt the row reads 0.048 LSB (`signoff sim signoff/lastbit.toml model_match --corner tt`), and its bound is 0.1 LSB. We changed the tt parameters by hand and converted again against the same transistor residues (outside CI):
+Fix: the row judges the strobes where the transistors' top - ref lies within 8 LSB of ref, which every conversion reaches by its fifth strobe. A weight, charge or droop error shows there in full, and the parasitic's scale error stays under 0.05 LSB. The figure over every strobe is still printed (residue_diff_all_lsb), and so is the figure on the strobes before the first decision that differs (residue_diff_same_trials_lsb), which separates the array and its charge from the comparator's trip point. model_agreement still reads the code difference on the eight code centres (code_diff_lsb), and the six carry inputs are printed beside it (code_diff_carries_lsb). At tt the row reads 0.048 LSB (`signoff sim signoff/lastbit.toml model_match --corner tt`), and its bound is 0.1 LSB. To see what the bound catches, we changed one line of the model.params that this run characterised, converted the 14 inputs again with `convert()` of `model/convert.py` (residues on), and compared the result with the same run's transistor residues through `largest_difference()` of `model/residues.py` (outside CI, one conversion set a case):
 
 | Model parameters | Every strobe | Within 8 LSB | Codes moved |
 |---|---|---|---|
@@ -223,7 +223,7 @@ The first run of the target, with the old comp_offset (its own switches and arra
 | 4 | 0.916561 | 0.914257 | -1.335 mV | -1.34 mV (decisions overlap by 7 uV) | 0.041 | one code apart at 50.5 LSB |
 | 5 | 0.918480 | 0.916162 | -3.275 mV | -3.32 to -3.14 mV | 0.049 | equal |
 
-The draws are aligned. In every seed top_ratio moves from its nominal value by the same amount in the characterisation and in the conversions, within 1.5e-5, while the two differ by a constant 0.0023, the parasitic's secant against the slope over the 14 inputs. model_residue_mismatch read 0.041 to 0.050 LSB against its 0.1 LSB bound, and model_agreement_mismatch 0 or 1 code, with noise on in the model (the noisy model moved one code in seeds 4 and 5). In seed 4 the trip point sits within 7 uV of a decision's top - ref, which is why the noiseless model and the transistors part at one input there.
+The draws are aligned. In every seed top_ratio moves from its nominal value by the same amount in the characterisation and in the conversions, within 1.5e-5, while the two differ by a constant 0.0023, the parasitic's secant against the slope over the 14 inputs. The droop deck takes its top_ratio as the weights deck does, from the two MSB steps, and the two read the same to 2e-6 (seed 1: 0.918067 and 0.918069, seed 2: 0.917313 and 0.917314), so the two characterisation decks see one array. model_residue_mismatch read 0.041 to 0.050 LSB against its 0.1 LSB bound, and model_agreement_mismatch 0 or 1 code, with noise on in the model (the noisy model moved one code in seeds 4 and 5). In seed 4 the trip point sits within 7 uV of a decision's top - ref, which is why the noiseless model and the transistors part at one input there.
 
 ## Run time of adc_dc
 
