@@ -20,7 +20,17 @@ The comparator's second input floats on a second capdac, sampled from vcm by a s
 
 | Row (the specification's limit) | Result | From |
 |---|---|---|
-@README_TABLE@
+| Codes wrong at eight code centres, typical (0) | 0 | transistors, extracted array |
+| Largest error after mean removal, every corner and 5 mismatch seeds a corner (2 LSB) | 0.625 LSB (tt, seed 4) | transistors, extracted array |
+| Comparator resolves +/-0.49 mV (40 us) | 6.0 us (ss) | schematic |
+| Comparator offset at 3 sigma, 30 seeds (6 mV) | -3.61 / +3.45 mV | schematic comparator in a conversion's first cycles |
+| Top-plate droop over one conversion, ff, 70 C (0.25 LSB) | 0.0026 LSB, and 0.113 LSB at 1.1 V | extracted array |
+| Bias within 5 % after a 100 us supply ramp (2 ms) | 0.090 ms (ss) | schematic |
+| Total power, typical, 1 kS/s (500 nW, stretch 250 nW) | 126.4 nW | transistors, logic as kit cells |
+| DNL, code-density ramp (0.5 LSB) | 0.14 LSB (ff) | model |
+| INL, code-density ramp (stretch 0.25 LSB) | 0.15 LSB (ff) | model |
+| Model against transistors, codes of the eight inputs (1 LSB) | 0 LSB at every corner | model and transistors |
+| Logic bench, reset test, routing, setup and hold slack | 0 failures, 0 unknowns, 0 violations, 49993 ns and 0.209 ns | RTL, routed logic |
 
 The datasheet (`doc/datasheet.md`) gives every row with its corner and margin, the rows of our own, the offset under mismatch, the droop over the supply range, the model's parameters, the array's weights, the noise estimate and the curves.
 
@@ -96,19 +106,33 @@ Columns pair up around a channel of met2 lines, one line for each net in the pai
 
 ## CI
 
-The figures above come from runs of `.ci/run` in a clean clone beside the shared folder, with an empty HOME, on an 8-core machine (2026-12-25). The design was the same in the last two runs, and every figure came out the same in both. The last run, on the commit that only moved the logic bench's Icarus compile into the model's helper, took 26 min 4 s and exited 0. `signoff/capdac.toml` and `signoff/lastbit.toml` both ended SIGNOFF PASS, and `signoff/pending` was empty. All four planted faults were caught:
+The figures above come from one run of `.ci/run` in a clean clone beside the shared folder, with an empty HOME and CI=true, on the 8-core machine of 2026-12-25, on commit da1a496. The commits after it change only documents, the datasheet's linearity plot (made from that run's folders) and the title lines of the two logic smoke decks, which `make logic-smoke` runs outside CI. The run took 20 min 13 s and exited 0. `signoff/capdac.toml` and `signoff/lastbit.toml` both ended SIGNOFF PASS, and `signoff/pending` holds the one open item named above. The power bench took 14.3 minutes in that run and set its wall time. All five planted faults were caught:
 
 | Fault | Caught by |
 |---|---|
-| The bias start-up's kick device drains into the mirror gate line | bias_startup gives no settling time |
+| The bias start-up's kick device drains into the mirror gate line | bias_startup gives no settling time at tt and ss |
 | One unit of bit 6 wired to bit 5 in the layout script | LVS |
-| dac5 and dac4 exchanged between the adc_analog pins and their bottom-plate switches | dnl through the model, whose weights are taken through those pins |
-| The SAR keeps the MSB on the inverted comparator output | logic_bench failures |
+| dac5 and dac4 exchanged between the adc_analog pins and their bottom-plate switches | dnl through the model (15.9 LSB), whose weights are taken through those pins |
+| The characterisation takes the array's own 48 fF for the whole top-plate parasitic | model_residue (0.58 LSB), while the codes of all 14 inputs still agree |
+| The SAR stores the MSB from the inverted comparator output | logic_bench (15764 failures) |
 
-| Part of the run | Time |
-|---|---|
-| Build, layout, pytest and `signoff run signoff/capdac.toml` (DRC, LVS, extraction, droop at ff, layout fault) | 1.5 min |
-| `signoff run signoff/lastbit.toml`, rows (18 adc_dc runs, 30 offset searches, six model characterisations with their ramps and transistor runs, the flow, power and the rest, 8 at a time) | 20.5 min |
-| `signoff run signoff/lastbit.toml`, faults (the three of this configuration together) | 4 min |
+### Budget
 
-The long pole is the power bench, at 16 minutes in this run, which signoff starts about 4 minutes into the rows, after the adc_dc, comparator and droop runs. ngspice needs chgtol and trtol set tight for the kit cells, gmin = 1e-15 for the floating top plate slows it, and the reset synchroniser added two clock periods to its run. The run before it, on the same design, took 34 min 56 s with the power bench at 22.8 minutes. We did not trace the difference. The faults run after the rows, and the slowest is the swapped bit lines, which characterise and ramp the model again at every corner. On a 2-core machine CI would take well over an hour.
+Each run takes one core. signoff starts the runs in the order of the rows, power first, eight at a time, and runs the faults after the rows. The configurations run one after another. The times are those of the CI run above, each from the start to the end of its own run.
+
+| Run | Runs | Minutes a run | Core-minutes |
+|---|---|---|---|
+| power, tt | 1 | 14.3 | 14.3 |
+| adc_dc, tt, ss and ff, and 5 seeds at each | 18 | 1.4 to 2.0 | 29.1 |
+| model_match, tt, ss and ff, and 3 seeds at tt | 6 | 4.4 to 4.8 | 27.2 |
+| comp_offset, 30 seeds at tt | 30 | 0.3 to 0.4 | 9.8 |
+| model_linearity, tt, ss and ff | 3 | 2.2 to 2.3 | 6.6 |
+| droop, ff at 1.3 and 1.1 V | 2 | 0.8 to 0.9 | 1.7 |
+| logic_flow | 1 | 1.4 | 1.4 |
+| weights, comp_resolve and bias_startup at three corners, logic_bench | 10 | under 0.25 | 0.8 |
+| **`signoff/lastbit.toml`, rows** | 71 | | 90.8 core-minutes, 14.3 min wall |
+| Faults: model_parasitic_array_only (model_match at tt), dac_bit_swap (model_linearity at three corners), bias_kick_drain (bias_startup at three corners), logic_polarity (logic_bench) | 8 | 0.0 to 4.5 | 11.6 core-minutes, 4.8 min wall |
+| **`signoff/capdac.toml`** (DRC, LVS, extraction, droop at ff, layout fault) and the build with pytest | | | 1.1 min wall |
+| **Whole run** | | | 20 min 13 s |
+
+The rows other than power ended 12.7 minutes in, so the power bench stays the long pole with 1.6 minutes to spare. On a 2-core machine the same runs would take about 55 minutes.
