@@ -64,3 +64,17 @@ What changed against the earlier tables:
 - The shorter pair decides faster and leaves the tail a few millivolts more, 143 mV at its least (ss with passives low).
 - With the hold converged, droop is negligible wherever the supply is 1.3 V or the temperature 0 C. At ff, 1.1 V and 70 C it reads 0.112 LSB at cap low and 0.092 LSB at cap high, and nearly all of it is the vin = 0 case (drift_low_lsb of -0.112, against +0.006 for vin = 250 mV). There the held top plate sits about 106 mV above vcm. The top-plate switch's pfet then has only 1.1 V - 0.66 V = 0.44 V of reverse gate bias, against 0.55 V when the plate sits below vcm and 0.64 V at 1.3 V, so its subthreshold leakage is largest. The earlier tables read 0.073 and 0.097 LSB there with the trapezoidal rule. The row is still more than twice inside its limit at this crossing, and the locked row runs only at 1.3 V.
 - top_ratio is 0.900 at cap low, up from 0.882, because the pair's gate is smaller.
+
+## Release 0.4 design
+
+The figures below come from `make -j4 crossings` on 2026-12-25 after the changes of the fourth release, on the design of the clean-clone CI run that the README records. No leaf changed. The droop deck now holds vin = 0 and then vin = 250 mV on one adc_analog and solves with KLU, adc_dc solves with KLU, and comp_resolve's swing decisions are judged by a row of our own. The array is extracted and the other blocks are schematics. Every row is met at every crossing.
+
+| Bench and figures | Limit | ss, 1.1 V, 0 C | ff, 1.1 V, 70 C | ss, 1.3 V, 70 C | ss, 1.1 V, 0 C, passives low | ff, 1.1 V, 70 C, passives high | Met |
+|---|---|---|---|---|---|---|---|
+| bias_startup, t_settle_ms | 2 ms | 0.090 | 0.082 | 0.070 | 0.087 | 0.079 | yes |
+| comp_resolve, t_resolve_us (tail_vds_low_mv / tail_vds_high_mv) | 40 us | 6.01 (151 / 251) | 3.60 (219 / 319) | 4.27 (195 / 295) | 4.76 (143 / 243) | 4.60 (229 / 329) | yes |
+| comp_resolve, swing_wrong | 0 | 0 | 0 | 0 | 0 | 0 | yes |
+| droop, droop_lsb (top_ratio) | 0.25 LSB | 0.001 (0.931) | 0.113 (0.900) | 0.001 (0.931) | 0.002 (0.900) | 0.093 (0.932) | yes |
+| adc_dc, codes_wrong / error_lsb | 2 LSB error, exact codes at tt | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | yes |
+
+The figures match the release 0.3 table to the digits shown, except droop at ff, 1.1 V (0.113 LSB at cap low and 0.093 LSB at cap high, against 0.112 and 0.092). Droop at ff and 1.1 V is now a row of our own in CI, against the specification's 0.25 LSB.
