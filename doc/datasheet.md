@@ -89,10 +89,10 @@ The off top-plate switch leaks most at ff, 70 C and the lowest supply, where its
 | Supply at ff, 70 C | droop_lsb | Drift at vin = 0 | Drift at vin = 250 mV | Run |
 |---|---|---|---|---|
 | 1.1 V | 0.113 | -0.113 LSB | +0.005 LSB | CI, top_plate_droop_low_supply |
-| 1.2 V | 0.0067 | -0.0067 LSB | +0.0017 LSB | outside CI, before the deck took KLU |
+| 1.2 V | 0.0067 | -0.0067 LSB | +0.0018 LSB | outside CI, on the deck with KLU |
 | 1.3 V | 0.0026 | -0.0026 LSB | +0.0014 LSB | CI, top_plate_droop |
 
-The worst droop over the supply range is 0.113 LSB at 1.1 V, against the specification's 0.25 LSB. The 1.2 V figure comes from `signoff sim signoff/lastbit.toml droop --corner ff --at vdd=1.2`, outside CI.
+The worst droop over the supply range is 0.113 LSB at 1.1 V, against the specification's 0.25 LSB. The 1.2 V figure comes from `signoff sim signoff/lastbit.toml droop --corner ff --at vdd=1.2` on commit b2bdd9f, outside CI (25 s on one thread).
 
 ## Linearity and the model
 
