@@ -106,7 +106,7 @@ Columns pair up around a channel of met2 lines, one line for each net in the pai
 
 ## CI
 
-The figures above come from one run of `.ci/run` in a clean clone beside the shared folder, with an empty HOME and CI=true, on the 8-core machine of 2026-12-25, on commit da1a496. The commits after it change only documents, the datasheet's linearity plot (made from that run's folders) and the title lines of the two logic smoke decks, which `make logic-smoke` runs outside CI. The run took 20 min 13 s and exited 0. `signoff/capdac.toml` and `signoff/lastbit.toml` both ended SIGNOFF PASS, and `signoff/pending` holds the one open item named above. The power bench took 14.3 minutes in that run and set its wall time. All five planted faults were caught:
+The figures above come from one run of `.ci/run` in a clean clone beside the shared folder, with an empty HOME and CI=true, on the 8-core machine of 2026-12-25, on commit f86c160. The commit after it changes only this section. The run took 12 min 1 s and exited 0. `signoff/capdac.toml` and `signoff/lastbit.toml` both ended SIGNOFF PASS, and `signoff/pending` holds the one open item named above. The power bench took 8.6 minutes in that run and set its wall time. `make datasheet` on that run's folders remade every plot in `doc/` byte for byte. An earlier run of the same design (commit da1a496, before the documents were finished) printed the same figures in 20 min 13 s, with the power bench at 14.3 minutes. The machine's load during that run was not recorded, so the difference has not been explained. All five planted faults were caught:
 
 | Fault | Caught by |
 |---|---|
@@ -118,21 +118,21 @@ The figures above come from one run of `.ci/run` in a clean clone beside the sha
 
 ### Budget
 
-Each run takes one core. signoff starts the runs in the order of the rows, power first, eight at a time, and runs the faults after the rows. The configurations run one after another. The times are those of the CI run above, each from the start to the end of its own run.
+Each run takes one core. signoff starts the runs in the order of the rows, with power first, eight at a time, and runs the faults after the rows. The configurations run one after another. The times come from the CI run on f86c160. Each is taken from the first to the last file written in its run folder. With eight runs at once, a run is slower than alone (model_match at tt took 6.1 minutes among the rows and 2.6 minutes alone in the fault stage).
 
 | Run | Runs | Minutes a run | Core-minutes |
 |---|---|---|---|
-| power, tt | 1 | 14.3 | 14.3 |
-| adc_dc, tt, ss and ff, and 5 seeds at each | 18 | 1.4 to 2.0 | 29.1 |
-| model_match, tt, ss and ff, and 3 seeds at tt | 6 | 4.4 to 4.8 | 27.2 |
-| comp_offset, 30 seeds at tt | 30 | 0.3 to 0.4 | 9.8 |
-| model_linearity, tt, ss and ff | 3 | 2.2 to 2.3 | 6.6 |
-| droop, ff at 1.3 and 1.1 V | 2 | 0.8 to 0.9 | 1.7 |
-| logic_flow | 1 | 1.4 | 1.4 |
-| weights, comp_resolve and bias_startup at three corners, logic_bench | 10 | under 0.25 | 0.8 |
-| **`signoff/lastbit.toml`, rows** | 71 | | 90.8 core-minutes, 14.3 min wall |
-| Faults: model_parasitic_array_only (model_match at tt), dac_bit_swap (model_linearity at three corners), bias_kick_drain (bias_startup at three corners), logic_polarity (logic_bench) | 8 | 0.0 to 4.5 | 11.6 core-minutes, 4.8 min wall |
-| **`signoff/capdac.toml`** (DRC, LVS, extraction, droop at ff, layout fault) and the build with pytest | | | 1.1 min wall |
-| **Whole run** | | | 20 min 13 s |
+| power, tt | 1 | 8.6 | 8.6 |
+| adc_dc, tt, ss and ff, and 5 seeds at each | 18 | 1.6 to 3.2 | 40.6 |
+| model_match, tt, ss and ff, and 3 seeds at tt | 6 | 6.1 to 7.7 | 41.4 |
+| comp_offset, 30 seeds at tt | 30 | 0.16 to 0.21 | 5.6 |
+| model_linearity, tt, ss and ff | 3 | 1.3 | 3.8 |
+| droop, ff at 1.3 and 1.1 V | 2 | 0.4 to 0.5 | 0.9 |
+| logic_flow | 1 | 1.0 | 1.0 |
+| weights, comp_resolve and bias_startup at three corners, logic_bench | 10 | under 0.1 | 0.4 |
+| **`signoff/lastbit.toml`, rows** | 71 | | 102.4 core-minutes, 8.6 min wall |
+| Faults: model_parasitic_array_only (model_match at tt), dac_bit_swap (model_linearity at three corners), bias_kick_drain (bias_startup at three corners), logic_polarity (logic_bench) | 8 | 0.01 to 2.6 | 6.5 core-minutes, 2.6 min wall |
+| **`signoff/capdac.toml`** (DRC, LVS, extraction, droop at ff, layout fault) and the build with pytest | | | 0.8 min wall |
+| **Whole run** | | | 12 min 1 s |
 
-The rows other than power ended 12.7 minutes in, so the power bench stays the long pole with 1.6 minutes to spare. On a 2-core machine the same runs would take about 55 minutes.
+The rows other than power ended 6.9 minutes in, so the power bench stays the long pole, with 1.7 minutes to spare. At this run's core-minutes, a 2-core machine would take about 55 minutes.
