@@ -11,6 +11,7 @@ lastbit droop
 
 .param vcm=0.55 vref=0.25 vdd=1.2
 .param frame=1.3m
+.csparam frame={frame}
 
 * KLU solves this deck in about two thirds of the default solver's time.
 .option klu
@@ -59,7 +60,6 @@ tran 1u 2.55m
 * HOLD WINDOWS
 * Each frame is read before the trial (track off, bottoms still on vin), at the start of the hold and at its end,
 * all with the latch in reset.
-let frame = 1.3m
 let before = 90u
 let start = 240u
 let end = 1.24m

@@ -82,7 +82,8 @@ def largest_difference(transistors, model, lsb, within=None, only=None):
         raise ResidueError(f"top-plate LSB of {lsb} V")
     strobes = [index for index, level in enumerate(transistors) if within is None or abs(level) <= within * lsb]
     if only is not None:
-        strobes = [index for index in strobes if index in set(only)]
+        chosen = set(only)
+        strobes = [index for index in strobes if index in chosen]
     if not strobes:
         raise ResidueError(f"no strobe within {within} LSB")
     worst = max(strobes, key=lambda index: abs(transistors[index] - model[index]))
