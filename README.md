@@ -106,7 +106,7 @@ Columns pair up around a channel of met2 lines, one line for each net in the pai
 
 ## CI
 
-The figures above come from one run of `.ci/run` in a clean clone beside the shared folder, with an empty HOME and CI=true, on the 8-core machine of 2026-12-25, on commit f86c160. The commit after it changes only this section. The run took 12 min 1 s and exited 0. `signoff/capdac.toml` and `signoff/lastbit.toml` both ended SIGNOFF PASS, and `signoff/pending` holds the one open item named above. The power bench took 8.6 minutes in that run and set its wall time. `make datasheet` on that run's folders remade every plot in `doc/` byte for byte. An earlier run of the same design (commit da1a496, before the documents were finished) printed the same figures in 20 min 13 s, with the power bench at 14.3 minutes. The machine's load during that run was not recorded, so the difference has not been explained. All five planted faults were caught:
+The figures above come from one run of `.ci/run` in a clean clone beside the shared folder, with an empty HOME and CI=true, on the 8-core machine of 2026-12-25, on commit 043b972. The commit after it changes only this section. The run took 13 min 12 s and exited 0. `signoff/capdac.toml` and `signoff/lastbit.toml` both ended SIGNOFF PASS, and `signoff/pending` holds the one open item named above. The power bench took 10.1 minutes in that run and set its wall time. Two earlier runs printed the same figures: one on f86c160 (the same design with an extra parameter copy in the droop deck), in 12 min 1 s with power at 8.6 minutes, and one on da1a496 (before the documents were finished), in 20 min 13 s with power at 14.3 minutes. `make datasheet` on the f86c160 run remade every plot in `doc/` byte for byte. The processes' own CPU time was 56 and 61 minutes in the last two runs, while their summed wall times were 109 and 61 core-minutes. So the machine's share of the cores varies from run to run, and a single run's minutes are only a rough guide. All five planted faults were caught:
 
 | Fault | Caught by |
 |---|---|
@@ -118,21 +118,21 @@ The figures above come from one run of `.ci/run` in a clean clone beside the sha
 
 ### Budget
 
-Each run takes one core. signoff starts the runs in the order of the rows, with power first, eight at a time, and runs the faults after the rows. The configurations run one after another. The times come from the CI run on f86c160. Each is taken from the first to the last file written in its run folder. With eight runs at once, a run is slower than alone (model_match at tt took 6.1 minutes among the rows and 2.6 minutes alone in the fault stage).
+Each run takes one core. signoff starts the runs in the order of the rows, with power first, eight at a time, and runs the faults after the rows. The configurations run one after another. The times come from the CI run on 043b972. Each is taken from the first to the last file written in its run folder.
 
 | Run | Runs | Minutes a run | Core-minutes |
 |---|---|---|---|
-| power, tt | 1 | 8.6 | 8.6 |
-| adc_dc, tt, ss and ff, and 5 seeds at each | 18 | 1.6 to 3.2 | 40.6 |
-| model_match, tt, ss and ff, and 3 seeds at tt | 6 | 6.1 to 7.7 | 41.4 |
-| comp_offset, 30 seeds at tt | 30 | 0.16 to 0.21 | 5.6 |
-| model_linearity, tt, ss and ff | 3 | 1.3 | 3.8 |
-| droop, ff at 1.3 and 1.1 V | 2 | 0.4 to 0.5 | 0.9 |
-| logic_flow | 1 | 1.0 | 1.0 |
-| weights, comp_resolve and bias_startup at three corners, logic_bench | 10 | under 0.1 | 0.4 |
-| **`signoff/lastbit.toml`, rows** | 71 | | 102.4 core-minutes, 8.6 min wall |
-| Faults: model_parasitic_array_only (model_match at tt), dac_bit_swap (model_linearity at three corners), bias_kick_drain (bias_startup at three corners), logic_polarity (logic_bench) | 8 | 0.01 to 2.6 | 6.5 core-minutes, 2.6 min wall |
-| **`signoff/capdac.toml`** (DRC, LVS, extraction, droop at ff, layout fault) and the build with pytest | | | 0.8 min wall |
-| **Whole run** | | | 12 min 1 s |
+| power, tt | 1 | 10.1 | 10.1 |
+| adc_dc, tt, ss and ff, and 5 seeds at each | 18 | 0.9 to 1.0 | 16.3 |
+| model_match, tt, ss and ff, and 3 seeds at tt | 6 | 2.5 to 2.8 | 16.2 |
+| comp_offset, 30 seeds at tt | 30 | 0.17 to 0.23 | 6.0 |
+| model_linearity, tt, ss and ff | 3 | 1.4 | 4.1 |
+| droop, ff at 1.3 and 1.1 V | 2 | 0.5 | 1.0 |
+| logic_flow | 1 | 1.1 | 1.1 |
+| weights, comp_resolve and bias_startup at three corners, logic_bench | 10 | under 0.15 | 0.5 |
+| **`signoff/lastbit.toml`, rows** | 71 | | 55.3 core-minutes, 10.1 min wall |
+| Faults: model_parasitic_array_only (model_match at tt), dac_bit_swap (model_linearity at three corners), bias_kick_drain (bias_startup at three corners), logic_polarity (logic_bench) | 8 | 0.01 to 2.4 | 6.0 core-minutes, 2.4 min wall |
+| **`signoff/capdac.toml`** (DRC, LVS, extraction, droop at ff, layout fault) and the build with pytest | | | 0.7 min wall |
+| **Whole run** | | | 13 min 12 s |
 
-The rows other than power ended 6.9 minutes in, so the power bench stays the long pole, with 1.7 minutes to spare. At this run's core-minutes, a 2-core machine would take about 55 minutes.
+The rows other than power ended 7.5 minutes in, so the power bench stays the long pole, with 2.6 minutes to spare. In the f86c160 run the same rows took 102.4 core-minutes. At those two runs' core-minutes, a 2-core machine would take about 31 to 55 minutes.
