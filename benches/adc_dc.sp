@@ -3,6 +3,14 @@ lastbit adc_dc
 .include ../spice/adc.spice
 .include ../spice/adc_analog.spice
 
+* Each drawn leaf's own configuration simulates that leaf alone, so the deck brings the other blocks itself.
+* Where signoff supplies a block, it drops the deck's copy.
+.include ../build/xschem/capdac.spice
+.include ../build/xschem/bpswitch.spice
+.include ../build/xschem/tpswitch.spice
+.include ../build/xschem/comparator.spice
+.include ../build/xschem/bias.spice
+
 .param vcm=0.55 vref=0.25 vdd=1.2
 .param lsb={vref/256}
 

@@ -1,5 +1,13 @@
 lastbit comp_resolve
 
+* Each drawn leaf's own configuration simulates that leaf alone, so the deck brings the other blocks itself.
+* Where signoff supplies a block, it drops the deck's copy.
+.include ../build/xschem/capdac.spice
+.include ../build/xschem/bpswitch.spice
+.include ../build/xschem/tpswitch.spice
+.include ../build/xschem/comparator.spice
+.include ../build/xschem/bias.spice
+
 .param vcm=0.55 vdd=1.2
 .param overdrive=0.49m swing=0.12
 

@@ -2,8 +2,9 @@ lastbit droop
 
 .include ../spice/adc_analog.spice
 
-* The array's own configuration simulates only the capdac, and its MIM model has no leakage, so the
-* deck brings the other blocks itself. Where signoff supplies them, it drops these copies.
+* Each drawn leaf's own configuration simulates that leaf alone, so the deck brings the other blocks itself.
+* Where signoff supplies a block, it drops the deck's copy.
+.include ../build/xschem/capdac.spice
 .include ../build/xschem/bpswitch.spice
 .include ../build/xschem/tpswitch.spice
 .include ../build/xschem/comparator.spice
