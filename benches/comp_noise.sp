@@ -31,7 +31,9 @@ vstrobesrc strobesrc 0 pulse(0 {vdd} 100u 20n 20n 50u 200u)
 rstrobe strobesrc strobe 100
 
 * DEVICE UNDER TEST
-* The comparator is the one inside adc_analog, placed first, so a seed draws its devices as in a conversion.
+* adc_analog is placed first, so a seed draws its arrays and switches as in a conversion. The characterisation gives
+* it the schematic comparator even where the comparator is drawn, because the noise terms below name that cell's
+* devices and an extraction renames them. Wiring adds no noise, and the figure is an estimate either way.
 xdut vin vref vcm sample track strobe vss vss vss vss vss vss vss vss out vdd vss adc_analog
 cout out 0 5f
 
@@ -87,7 +89,7 @@ delete all
 if $decided
   * KLU breaks .noise
   option sparse
-  * The terms name the schematic's devices, so a renamed device stops the run instead of leaving the sum.
+  * The terms name the schematic comparator's devices, so a renamed device stops the run instead of leaving the sum.
   set pair_terms = "onoise.m.xdut.xcmp.xm1.msky130_fd_pr__nfet_01v8_lvt^2 + onoise.m.xdut.xcmp.xm2.msky130_fd_pr__nfet_01v8_lvt^2 + onoise.m.xdut.xcmp.xmtail1.msky130_fd_pr__nfet_01v8^2 + onoise.m.xdut.xcmp.xmtail2.msky130_fd_pr__nfet_01v8^2 + onoise.m.xdut.xcmp.xmtail3.msky130_fd_pr__nfet_01v8^2"
   let step = 1 / (10 * $t_integration)
   let f_split = 1.25 * step

@@ -33,6 +33,13 @@ rrst rstsrc rst_n 100
 
 xdut vin vref vcm clk rst_n data7 data6 data5 data4 data3 data2 data1 data0 ready vdd vss adc_gates
 
+* TAIL REPLICA
+* One copy of the comparator's tail device on the bias line vbn, with its drain on a bench source near the tail's
+* own drain voltage. The guard reads the bias through this net, because an extracted comparator renames its devices.
+xreplica replica xdut.xana.vbn 0 0 sky130_fd_pr__nfet_01v8 L=4 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0
+vreplica replica_source 0 0.2
+rreplica replica_source replica 10k
+
 * LOADS
 cdata7 data7 0 5f
 cdata6 data6 0 5f
@@ -45,7 +52,7 @@ cdata0 data0 0 5f
 cready ready 0 5f
 
 .control
-save v(data7) v(data6) v(data5) v(data4) v(data3) v(data2) v(data1) v(data0) v(ready) v(vdd) v(supply) v(refsrc) v(cmsrc) i(vsupply) i(vrefsrc) i(vcmsrc) @m.xdut.xana.xcmp.xmtail1.msky130_fd_pr__nfet_01v8[id] @m.xdut.xana.xcmp.xmtail2.msky130_fd_pr__nfet_01v8[id] @m.xdut.xana.xcmp.xmtail3.msky130_fd_pr__nfet_01v8[id]
+save v(data7) v(data6) v(data5) v(data4) v(data3) v(data2) v(data1) v(data0) v(ready) v(vdd) v(supply) v(refsrc) v(cmsrc) i(vsupply) i(vrefsrc) i(vcmsrc) i(vreplica)
 * Keep the step limit at the 1 us print step. With 10 us the logic gave codes 63, 170 and 170.
 tran 1u 3.26m
 
@@ -56,11 +63,9 @@ let power_vcm = -v(cmsrc) * i(vcmsrc)
 meas tran energy_vdd integ power_vdd from=1.25m to=3.25m
 meas tran energy_vref integ power_vref from=1.25m to=3.25m
 meas tran energy_vcm integ power_vcm from=1.25m to=3.25m
-* tail current while the comparator is in reset, in the high half of cycle 9 (strobe low)
-meas tran tail1 avg @m.xdut.xana.xcmp.xmtail1.msky130_fd_pr__nfet_01v8[id] from=2.16m to=2.19m
-meas tran tail2 avg @m.xdut.xana.xcmp.xmtail2.msky130_fd_pr__nfet_01v8[id] from=2.16m to=2.19m
-meas tran tail3 avg @m.xdut.xana.xcmp.xmtail3.msky130_fd_pr__nfet_01v8[id] from=2.16m to=2.19m
-let tail_na = 1e9 * (tail1 + tail2 + tail3)
+* three times the replica's current, read in the high half of cycle 9
+meas tran replica avg i(vreplica) from=2.16m to=2.19m
+let tail_na = -3e9 * replica
 let total_nw = 1e9 * (energy_vdd + energy_vref + energy_vcm) / 2m
 let vref_nw = 1e9 * energy_vref / 2m
 let vcm_nw = 1e9 * energy_vcm / 2m
@@ -72,7 +77,7 @@ let expected[1] = 170
 let expected[2] = 42
 .include codes.inc
 
-* no figure for wrong codes or a tail outside 75 nA +/- 20 %
+* no figure for wrong codes or a bias whose tail would sit outside 75 nA +/- 20 %
 let codes_wrong = mean(code ne expected) * length(code)
 let tail_na = tran1.tail_na
 print codes_wrong tail_na

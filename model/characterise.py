@@ -66,11 +66,12 @@ def cosim_links(line, folder):
     return re.sub(r'"\$ROOT/([^"]+)"', link, line)
 
 
-def simulate(name, deck, folder):
+def simulate(name, deck, folder, netlist=None):
     """Run one deck at the corner and return its printed figures. Any error stops the characterisation."""
     folder.mkdir(parents=True, exist_ok=True)
+    netlist = netlist or environment("SIGNOFF_NETLIST")
     text = "\n".join([f"lastbit model characterisation: {name}", deck,
-                      f".include {environment('SIGNOFF_HEADER')}", f".include {environment('SIGNOFF_NETLIST')}", ".end", ""])
+                      f".include {environment('SIGNOFF_HEADER')}", f".include {netlist}", ".end", ""])
     (folder / f"{name}.sp").write_text(text)
     log = folder / f"{name}.log"
     with open(log, "w") as output:
@@ -129,9 +130,28 @@ def droop(folder, vref):
     return rate, drifts_lsb
 
 
+def schematic_comparator(folder):
+    """The run's netlist with the schematic comparator in place of the one that signoff supplies.
+
+    The noise terms name the pair's and tail's own devices, which an extracted comparator renames. Wiring adds no
+    noise, so the estimate is taken on the schematic's devices inside the otherwise unchanged netlist."""
+    supplied = Path(environment("SIGNOFF_NETLIST")).read_text()
+    cell = re.compile(r"^\.subckt\s+comparator\s.*?^\.ends\b[^\n]*\n?", re.I | re.M | re.S)
+    if len(cell.findall(supplied)) != 1:
+        raise CharacterisationError("the run's netlist does not hold exactly one comparator")
+    schematic = ROOT / "build" / "xschem" / "comparator.spice"
+    if not schematic.is_file():
+        raise CharacterisationError(f"no {schematic}: run make netlists")
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / "cells_schematic_comparator.spice"
+    path.write_text(cell.sub("", supplied) + "\n" + schematic.read_text())
+    return path
+
+
 def noise(folder):
-    """The comparator's input noise over its integration time, a .noise estimate."""
-    figures = simulate("comp_noise", deck_body(BENCHES / "comp_noise.sp", folder), folder)
+    """The comparator's input noise over its integration time, a .noise estimate on the schematic comparator."""
+    deck = deck_body(BENCHES / "comp_noise.sp", folder)
+    figures = simulate("comp_noise", deck, folder, schematic_comparator(folder))
     (noise_uv,) = need(figures, "comp_noise", "noise_uv")
     return noise_uv * 1e-6
 

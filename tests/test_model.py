@@ -192,3 +192,36 @@ def test_same_trials_stop_at_the_first_other_decision():
     assert largest_difference([0.0, 0.5, 0.1], [0.0, 0.0, 0.0], 0.1, only=[0, 2]) == (pytest.approx(1.0), 2)
     with pytest.raises(ResidueError):
         same_trials([1, 2], [1])
+
+
+EXTRACTED = """* cells of the run
+.subckt capdac top bot0 vss
+c1 top bot0 1f
+.ends capdac
+.subckt comparator inp inn strobe out vbn vdd vss
+m0 a b c d sky130_fd_pr__nfet_01v8 w=1 l=1
+.ends comparator
+.subckt bias vbn vdd vss
+r1 vbn vss 1meg
+.ends bias
+"""
+
+
+def test_noise_netlist_takes_the_schematic_comparator(monkeypatch, tmp_path):
+    supplied = tmp_path / "cells.spice"
+    supplied.write_text(EXTRACTED)
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(supplied))
+    text = characterise.schematic_comparator(tmp_path / "noise").read_text()
+    assert "m0 a b c d" not in text
+    assert ".subckt capdac" in text and ".ends bias" in text
+    assert "XM1 d1 inp t vss sky130_fd_pr__nfet_01v8_lvt" in text
+    assert len(re.findall(r"^\.subckt comparator ", text, re.M)) == 1
+
+
+def test_noise_netlist_without_one_comparator_fails(monkeypatch, tmp_path):
+    supplied = tmp_path / "cells.spice"
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(supplied))
+    for text in (EXTRACTED.replace("comparator", "other"), EXTRACTED + EXTRACTED):
+        supplied.write_text(text)
+        with pytest.raises(characterise.CharacterisationError):
+            characterise.schematic_comparator(tmp_path / "noise")

@@ -6,9 +6,10 @@ S {}
 E {}
 T {TOP-PLATE SWITCH} -60 -240 0 0 0.4 0.4 {}
 T {WIRE LOADS} -60 460 0 0 0.4 0.4 {}
-T {M1 is the smallest lvt device, for the least charge injection and junction leakage on top.} 380 -40 0 0 0.2 0.2 {}
-T {It keeps 0.55 V of drive at ss.} 380 -20 0 0 0.2 0.2 {}
-T {M2 matches M1 so that their channel charges partly cancel.} 380 10 0 0 0.2 0.2 {}
+T {M1 carries the settling at ss, 1.1 V, 0 C with 0.55 V of drive. At 0.42 um it left up to 0.14 mV of a 0.22 V step} 380 -40 0 0 0.2 0.2 {}
+T {after track under mismatch, once M2 was lengthened. At 0.84 um the worst of 12 draws is 12 uV.} 380 -20 0 0 0.2 0.2 {}
+T {M2 sets the droop at ff, 1.1 V, 70 C. At L = 0.35 its threshold rolls off and it leaked 25 times more, with a} 380 10 0 0 0.2 0.2 {}
+T {3-sigma draw near 0.8 LSB. At L = 1 it conducts too little, and the settling error at ss rose to 43 uV.} 380 30 0 0 0.2 0.2 {}
 T {The local inverter has L = 1 for low leakage.} 100 380 0 0 0.2 0.2 {}
 T {Estimated until the cell is drawn} -60 500 0 0 0.2 0.2 {}
 N 20 0 50 0 {}
@@ -44,8 +45,8 @@ C {iopin.sym} 190 120 0 0 {name=p2 lab=vcm}
 C {ipin.sym} -160 0 0 0 {name=p3 lab=track}
 C {iopin.sym} -160 -180 0 1 {name=p4 lab=vdd}
 C {iopin.sym} -160 -150 0 1 {name=p5 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=M1 L=0.35 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 0 2 0 {name=M2 L=0.35 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=M1 L=0.35 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 0 2 0 {name=M2 L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 0 220 0 0 {name=M3 L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 0 320 0 0 {name=M4 L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {capa.sym} 0 580 0 0 {name=Cwtop m=1 value=5f footprint=1206 device="wire load"}

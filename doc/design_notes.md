@@ -264,3 +264,22 @@ The record cannot be shorter. It holds the 250 us reset, one conversion for the 
 The PWL clock was tried because ngspice misses some of the PULSE clock's edge breakpoints (see the adc_dc note). With every edge resolved the kit cells still need both tolerances, so resolving the edges alone does not keep the ring right.
 
 Fix: the deck selects KLU, which factors the 7444 equations in a third of the default solver's time, and keeps its tolerances and the 1 us step limit. The run is a quarter shorter, and power_nw moved by 0.0004 nW.
+
+## Droop under mismatch
+
+At ff, 1.1 V, 70 C the droop was met at the nominal draw (0.113 LSB) but not under mismatch. Seeds 1 to 12 read 0.062 to 0.377 LSB, and the drift followed the threshold draw of the off switch's pfet (M2 of tpswitch, pfet_01v8_lvt 0.42/0.35 um, about 28 mV of sigma), one e-fold for each 42.5 mV. About one part in eight would fail the specification's 0.25 LSB, and a 3-sigma draw reaches about 0.8 LSB. Drawing cannot change that, so the switch was resized before it was drawn.
+
+The lvt pfet's threshold rolls off steeply below L = 0.5 um. At L = 0.5 the nominal droop falls 25 times, far more than the length alone gives, and the larger area cuts the threshold sigma to about 24 mV. The same roll-off also set M2's share of the conduction while track is high, so a longer M2 slows the top plate's settling at ss, 1.1 V, 0 C. The droop deck reads that settling as high_before, the top - ref left after track from the 0.22 V step that sampling vin = vref puts on the top plate. Its ss run is the ADC's cycle 0 at the slowest corner.
+
+Each size was run with `signoff sim` through a scratch configuration that includes `signoff/lastbit.toml` and adds sampled rows on droop_lsb at ff, 1.1 V and on high_before at ss (seeds 1 to 12, schematic switch, extracted array). It was not committed.
+
+| M1 (nfet_01v8_lvt) | M2 (pfet_01v8_lvt) | Droop at ff, 1.1 V, nominal | Droop, mean + 3 sigma of 12 seeds | Settling error at ss, nominal | Settling error at ss, worst of 12 seeds |
+|---|---|---|---|---|---|
+| 0.42/0.35 | 0.42/0.35 | 0.113 LSB | 0.062 to 0.377 LSB, sigma 0.083 LSB (the review's run) | 0.45 uV | not run |
+| 0.42/0.35 | 0.42/1 | 0.0024 LSB | 0.0035 LSB | 574 uV | not run |
+| 0.42/0.35 | 0.42/0.5 | 0.0046 LSB | 0.0094 LSB | 17.5 uV | 138 uV |
+| 0.84/0.35 | 0.42/1 | 0.0022 LSB | not run | 43 uV | not run |
+| 0.42/0.35 | 0.84/1 | 0.0026 LSB | not run | 46 uV | not run |
+| 0.84/0.35 | 0.42/0.5 | 0.0046 LSB | 0.0093 LSB | under 12 uV | 12 uV |
+
+Fix: M2 is 0.42/0.5 um and M1 is 0.84/0.35 um. M1 now carries the settling, so the worst seed leaves 12 uV (0.013 LSB) of a full-scale step after track, and the droop under mismatch is 0.009 LSB against the 0.25 LSB limit. The drift at vin = 250 mV, which M1 sets, stays under 0.002 LSB. The charge that the two switches inject is matched between the top and reference plates, and low_before, the same residue with no step, read -0.9 to +27 uV over the 12 seeds at ss. The locked row of the switch's own configuration judges the droop on the extracted switch under 30 samples at 3 sigma.
