@@ -17,6 +17,8 @@ T {drain precharge: the pair keeps its 75 nA between strobes, so its sources and
 collapse onto the held top plate} -440 230 0 0 0.2 0.2 {}
 T {INPUT PAIR AND TAIL} -440 310 0 0 0.4 0.4 {}
 T {pair: 48 um2 of lvt, about 0.8 mV sigma each. L = 4 keeps its gate, most of the top plate's parasitic, inside the 250 fF budget. At ss, 1.1 V, 0 C the tail keeps 0.15 V.} -440 360 0 0 0.2 0.2 {}
+T {nf=4: each device is drawn as four 3 um fingers, ordered A A B B B B A A in one row, so its drain is two
+inner strips (1.74 um2, as the kit's nf=4 areas give) and its source is shared with the tail strips.} -440 410 0 0 0.2 0.2 {}
 T {tail: three copies of the bias diode for 75 nA, separate instances so each draws its own
 mismatch and the power bench can read their currents} -440 490 0 0 0.2 0.2 {}
 T {BUFFERS} 1160 -200 0 0 0.4 0.4 {}
@@ -27,8 +29,6 @@ T {Long L and the slow PMOS put the trip point at 0.39 to 0.47 V, under the 0.53
 A glitch on both would still leave the NOR latch in the winner's state.} 1160 670 0 0 0.2 0.2 {}
 T {NOR latch: y1 high sets out, y2 high resets it, both low hold. Minimum W and long L draw little crossbar
 current, and each gate has microseconds to switch.} 1160 720 0 0 0.2 0.2 {}
-T {WIRE LOADS} -440 700 0 0 0.4 0.4 {}
-T {Wire loads are estimates until the cell is drawn. The two halves get equal loads.} -440 880 0 0 0.2 0.2 {}
 N 240 -110 240 -130 {}
 N 240 -80 270 -80 {}
 N 200 -80 170 -80 {}
@@ -226,9 +226,9 @@ C {lab_pin.sym} 960 200 0 1 {name=l25 lab=vdd}
 C {lab_pin.sym} 930 250 0 0 {name=l26 lab=vdd}
 C {lab_pin.sym} 1030 250 0 1 {name=l27 lab=strobe}
 C {lab_wire.sym} 880 300 0 0 {name=l28 lab=d2}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 380 360 0 0 {name=M1 L=4 W=12 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 380 360 0 0 {name=M1 L=4 W=12 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 430 360 0 1 {name=l29 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 820 360 0 1 {name=M2 L=4 W=12 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 820 360 0 1 {name=M2 L=4 W=12 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 770 360 0 0 {name=l30 lab=vss}
 C {lab_wire.sym} 530 440 0 0 {name=l31 lab=t}
 C {sky130_fd_pr/nfet_01v8.sym} 440 500 0 0 {name=Mtail1 L=4 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -282,30 +282,3 @@ C {sky130_fd_pr/nfet_01v8.sym} 1620 520 0 1 {name=M20 L=2 W=0.42 nf=1 mult=1 ad=
 C {lab_pin.sym} 1570 520 0 0 {name=l65 lab=vss}
 C {lab_pin.sym} 1600 570 0 0 {name=l66 lab=vss}
 C {lab_wire.sym} 1520 460 0 0 {name=l67 lab=out}
-C {capa.sym} -400 800 0 0 {name=Cw1 m=1 value=5f footprint=1206 device="wire load"}
-C {lab_pin.sym} -400 770 0 0 {name=l101 lab=d1}
-C {lab_pin.sym} -400 830 0 0 {name=l102 lab=vss}
-C {capa.sym} -280 800 0 0 {name=Cw2 m=1 value=5f footprint=1206 device="wire load"}
-C {lab_pin.sym} -280 770 0 0 {name=l103 lab=d2}
-C {lab_pin.sym} -280 830 0 0 {name=l104 lab=vss}
-C {capa.sym} -160 800 0 0 {name=Cw3 m=1 value=5f footprint=1206 device="wire load"}
-C {lab_pin.sym} -160 770 0 0 {name=l105 lab=x1}
-C {lab_pin.sym} -160 830 0 0 {name=l106 lab=vss}
-C {capa.sym} -40 800 0 0 {name=Cw4 m=1 value=5f footprint=1206 device="wire load"}
-C {lab_pin.sym} -40 770 0 0 {name=l107 lab=x2}
-C {lab_pin.sym} -40 830 0 0 {name=l108 lab=vss}
-C {capa.sym} 80 800 0 0 {name=Cw5 m=1 value=3f footprint=1206 device="wire load"}
-C {lab_pin.sym} 80 770 0 0 {name=l109 lab=s1}
-C {lab_pin.sym} 80 830 0 0 {name=l110 lab=vss}
-C {capa.sym} 200 800 0 0 {name=Cw6 m=1 value=3f footprint=1206 device="wire load"}
-C {lab_pin.sym} 200 770 0 0 {name=l111 lab=s2}
-C {lab_pin.sym} 200 830 0 0 {name=l112 lab=vss}
-C {capa.sym} 320 800 0 0 {name=Cw7 m=1 value=5f footprint=1206 device="wire load"}
-C {lab_pin.sym} 320 770 0 0 {name=l113 lab=t}
-C {lab_pin.sym} 320 830 0 0 {name=l114 lab=vss}
-C {capa.sym} 440 800 0 0 {name=Cw8 m=1 value=10f footprint=1206 device="wire load"}
-C {lab_pin.sym} 440 770 0 0 {name=l115 lab=strobe}
-C {lab_pin.sym} 440 830 0 0 {name=l116 lab=vss}
-C {capa.sym} 560 800 0 0 {name=Cw9 m=1 value=5f footprint=1206 device="wire load"}
-C {lab_pin.sym} 560 770 0 0 {name=l117 lab=out}
-C {lab_pin.sym} 560 830 0 0 {name=l118 lab=vss}
