@@ -1,0 +1,36 @@
+"""Writes doc/comparator_layout.png, the drawn comparator, from build/layout/comparator.gds.
+
+Run from the project root after `make layout`:
+    klayout -zz -r doc/comparator_layout.py
+"""
+import os
+
+import pya
+
+PDK_ROOT = os.environ["PDK_ROOT"]
+LAYERS = os.path.join(PDK_ROOT, "sky130A", "libs.tech", "klayout", "tech", "sky130A.lyp")
+GDS = "build/layout/comparator.gds"
+PNG = "doc/comparator_layout.png"
+
+# nwell, diffusion, tap, poly, met1, via1, met2 and the pin labels
+SHOWN = {(64, 20), (65, 20), (65, 44), (66, 20), (68, 20), (68, 44), (69, 20), (68, 5), (69, 5)}
+
+if not os.path.exists(GDS):
+    raise SystemExit(f"{GDS} is missing, run make layout first")
+
+view = pya.LayoutView()
+view.load_layout(GDS, True)
+view.load_layer_props(LAYERS)
+view.max_hier()
+view.set_config("background-color", "#ffffff")
+view.set_config("grid-visible", "false")
+view.set_config("text-font", "1")
+
+layout = view.cellview(0).layout()
+for layer in view.each_layer():
+    info = layout.get_info(layer.layer_index()) if layer.layer_index() >= 0 else None
+    layer.visible = info is not None and (info.layer, info.datatype) in SHOWN
+
+view.zoom_fit()
+view.save_image(PNG, 1000, 580)
+print(f"wrote {PNG}")
