@@ -18,7 +18,7 @@ collapse onto the held top plate} -440 230 0 0 0.2 0.2 {}
 T {INPUT PAIR AND TAIL} -440 310 0 0 0.4 0.4 {}
 T {pair: 48 um2 of lvt, about 0.8 mV sigma each. L = 4 keeps its gate, most of the top plate's parasitic, inside the 250 fF budget. At ss, 1.1 V, 0 C the tail keeps 0.15 V.} -440 360 0 0 0.2 0.2 {}
 T {nf=4: each device is drawn as four 3 um fingers, ordered A A B B B B A A in one row, so its drain is two
-inner strips (1.74 um2, as the kit's nf=4 areas give) and its source is shared with the tail strips.} -440 410 0 0 0.2 0.2 {}
+inner strips of 1.74 um2 in all, as the kit's nf=4 areas give. nf=1 would give each drain 3.48 um2.} -440 410 0 0 0.2 0.2 {}
 T {tail: three copies of the bias diode for 75 nA, separate instances so each draws its own
 mismatch and the power bench can read their currents} -440 490 0 0 0.2 0.2 {}
 T {BUFFERS} 1160 -200 0 0 0.4 0.4 {}

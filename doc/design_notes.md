@@ -264,3 +264,45 @@ The record cannot be shorter. It holds the 250 us reset, one conversion for the 
 The PWL clock was tried because ngspice misses some of the PULSE clock's edge breakpoints (see the adc_dc note). With every edge resolved the kit cells still need both tolerances, so resolving the edges alone does not keep the ring right.
 
 Fix: the deck selects KLU, which factors the 7444 equations in a third of the default solver's time, and keeps its tolerances and the 1 us step limit. The run is a quarter shorter, and power_nw moved by 0.0004 nW.
+
+## Comparator layout
+
+The comparator is drawn by `layout/comparator.tcl`, 48 x 27 um (1296 um2), mirrored about the vertical axis through the input pair's centroid. The M1 side (d1, s1, x1, y1, outb) lies to the left and the M2 side to the right. From the bottom up:
+
+- A p-tap ring along the bottom and both sides, with vbn leaving on met2 at the bottom edge.
+- The three tail devices in one row, each its own instance, their gates joined by a met2 line on vbn.
+- The tail track t on met2, then the two input lines on met1. inp leaves on the left and inn on the right, each 43.3 um long and crossing the whole row, so each line passes over four fingers of the other input.
+- The pair row: ten fingers of nfet_01v8_lvt (W = 3 um, L = 4 um) on one diffusion, ordered D A A B B B B A A D. Drain strips are shared by two fingers of one device, so d1 takes strips 2 and 8 and d2 strips 4 and 6 (counting the dummies' outer strips as 0 and 10), and the tail takes the rest. Both devices have their centroid on the axis. The script prints the strip nets and each device's centroid and drain strip count.
+- The drain tracks d1 and d2 on met2 between two vss shields, the upper one over a p-tap line.
+- The latch nfets (M7, M8), the transfer gates, and the buffer and NOR nfets, then a channel of met2 tracks (out, outb, vss, x1, x2, vss, strobe from the bottom), then the pfets in one n-well under an n-tap ring. Each nfet shares its gate line with the pfet above it through the channel.
+
+Each net of a mirrored pair is drawn as the mirror image of the other. Where a pair crosses the axis (x1 and x2, out and outb), the two nets take adjacent tracks of equal length, so each sees the other on one side and the same kind of neighbour on the other. d1 and d2 both rise from the lower drain track, so each crosses the other's track once. Extracted with `signoff extract signoff/comparator.toml comparator`:
+
+| Net | Capacitance | Net | Capacitance |
+|---|---|---|---|
+| d1 | 8.852 fF | d2 | 8.872 fF |
+| x1 | 12.641 fF | x2 | 12.641 fF |
+| s1 | 1.139 fF | s2 | 1.139 fF |
+| inp | 14.95 fF | inn | 13.68 fF |
+
+At the measured 0.45 mV a femtofarad on d1 alone, the 0.02 fF between d1 and d2 is worth about 0.01 mV. Of inn's 13.68 fF, 3.87 fF is to inp. The weights bench at ff on the extracted comparator and array reads c_parasitic_ff = 236.7 fF (top_ratio 0.894) against 218.9 fF with the schematic comparator, inside the 250 fF limit (one run each at ff, the first through a scratch configuration that includes `signoff/lastbit.toml` and gives the comparator its layout).
+
+The schematic's pair devices now carry nf=4, so the kit's area formulas give each drain the two inner strips that are drawn (1.74 um2) instead of 3.48 um2 for nf=1. The estimated wire loads Cw1 to Cw9 are gone.
+
+What failed first:
+
+- LVS refused the first layout, whose dummies had their gates on vss and both sides on t: signoff drops a dummy only when its gate, source and drain are on one net, and it counted three lvt devices against two. The dummy gates now join their outer strip, so each dummy is on t with all three terminals and LVS drops it. The extracted netlist keeps the two dummies as t-t-t devices, so their gate capacitance loads t, a common-mode node.
+- DRC then failed LU.2 only: the latch nfets and transfer gates lay more than 15 um from a p-tap. A p-tap line under the upper vss shield, between the pair and the latch, brings every nfet within about 5.5 um of a tap.
+- In the first extraction inn had the lower input line, 0.21 um from inp, and read 15.3 fF against inp's 14.3 fF, with 5.1 fF between the two. inn now takes the line nearer the pair and the lines are 0.51 um apart, which gives 13.7 fF on inn and 3.9 fF between them.
+
+Sign-off with `signoff run signoff/comparator.toml -j 2` (SIGNOFF PASS in 22 s): DRC clean, LVS matches 27 devices and 7 ports, wiring_fF = 137.3 fF, and the planted pair-order fault is caught. The schematic column comes from `signoff sim signoff/comparator.toml comp_resolve --corner tt,ss,ff --schematic`:
+
+| Corner | t_resolve_us, extracted | t_resolve_us, schematic | swing_wrong, extracted |
+|---|---|---|---|
+| tt | 4.83 | 4.27 | 0 |
+| ss | 6.52 | 5.81 | 0 |
+| ff | 3.42 | 3.02 | 0 |
+
+The schematic with the old wire loads and nf=1 read 4.55 us at tt. The extracted comparator decides about 13 % slower than the schematic, well inside the 40 us row.
+
+The planted fault `comparator_pair_order` orders the fingers A B B A A B B A. The centroids stay on the axis and LVS still matches, but d1 then takes both row ends and the middle strip, and the end dummies, which join the strip beside them, sit wholly on d1. The extraction gives d1 17.95 fF of wiring against 12.36 fF on d2, on top of d1's larger junction and the dummies' gates. Both decisions at +/-0.49 mV then fall on the same side at tt, ss and ff, so comp_resolve prints no t_resolve_us and comparator_resolve fails.
