@@ -221,12 +221,12 @@ foreach index {0 1 2} {
     paint_box poly [expr {$gate - 2.0}] [expr {$y_vbn - 0.165}] [expr {$gate + 2.0}] [expr {$tail_y - 0.05}]
     gate_contact $gate $y_vbn
     foreach k {0 1} strip_net [lindex $tail_nets $index] {
-        set strip_at [strip_x $x 4.0 $k]
+        set at [strip_x $x 4.0 $k]
         if {$strip_net eq "t"} {
-            strip_wire $strip_at [expr {$tail_y + $tail_w}] [expr {$y_t + 0.145}]
-            via1 $strip_at $y_t
+            strip_wire $at [expr {$tail_y + $tail_w}] [expr {$y_t + 0.145}]
+            via1 $at $y_t
         } else {
-            strip_wire $strip_at $ring_bottom $tail_y
+            strip_wire $at $ring_bottom $tail_y
         }
     }
 }
@@ -267,14 +267,12 @@ set next [column strobe $next 0.5 1]
 set next [column precharge $next 0.5 1]
 set next [column buffer $next 2.0 1]
 set next [column nor $next 2.0 2]
-set inner_strip 0
-set outer_strip 1
 
 foreach side {-1 1} {
     if {$side < 0} {
         set names {M7 M9 M5 M3 M11 M14 M13 M23_M24 M21_M22}
     } else {
-        set names {M8 M10 M6 M4 M12 M16 M15 M20_M19 M18_M17}
+        set names {M8 M10 M6 M4 M12 M16 M15 M19_M20 M17_M18}
     }
     lassign $names latch_n latch_p transfer precharge_d precharge_x buffer_n buffer_p nor_n nor_p
     place x$latch_n latch nfet_01v8 5.0 [expr {$n_top - 5.0}] $side
