@@ -295,7 +295,7 @@ What failed first:
 - DRC then failed LU.2 only: the latch nfets and transfer gates lay more than 15 um from a p-tap. A p-tap line under the upper vss shield, between the pair and the latch, brings every nfet within about 5.5 um of a tap.
 - In the first extraction inn had the lower input line, 0.21 um from inp, and read 15.3 fF against inp's 14.3 fF, with 5.1 fF between the two. inn now takes the line nearer the pair and the lines are 0.51 um apart, which gives 13.7 fF on inn and 3.9 fF between them.
 
-Sign-off with `signoff run signoff/comparator.toml -j 2` (SIGNOFF PASS in 22 s): DRC clean, LVS matches 27 devices and 7 ports, wiring_fF = 137.3 fF, and the planted pair-order fault is caught. The schematic column comes from `signoff sim signoff/comparator.toml comp_resolve --corner tt,ss,ff --schematic`:
+Sign-off with `signoff run signoff/comparator.toml -j 2` (SIGNOFF PASS in 24 s): DRC clean, LVS matches 27 devices and 7 ports, wiring_fF = 137.3 fF, and the planted pair-order fault is caught. The schematic column comes from `signoff sim signoff/comparator.toml comp_resolve --corner tt,ss,ff --schematic`:
 
 | Corner | t_resolve_us, extracted | t_resolve_us, schematic | swing_wrong, extracted |
 |---|---|---|---|
