@@ -15,8 +15,6 @@ res_high_po keeps its tc in ngspice, res_xhigh_po does not} -260 180 0 0 0.2 0.2
 T {sense: mirrors the core current into start, then sits at VSD = 0} 700 -320 0 0 0.2 0.2 {}
 T {kick: standard vt, so it leaks little with VSG = 0} 700 -295 0 0 0.2 0.2 {}
 T {about 200 fF, far above the coupling of M5 and M6, so start stays low while vdd ramps} 900 -10 0 0 0.2 0.2 {}
-T {WIRE LOADS} -260 380 0 0 0.4 0.4 {}
-T {wire-load estimates until the cell is drawn} -260 540 0 0 0.2 0.2 {}
 N 140 -260 200 -260 {}
 N 200 -260 400 -260 {}
 N 400 -260 780 -260 {}
@@ -96,15 +94,3 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 780 0 0 0 {name=C1 model=cap_mim_m3_1 W=10 L=1
 C {lab_pin.sym} 780 50 0 1 {name=l16 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 960 -200 0 0 {name=M6 L=1 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1010 -200 0 1 {name=l17 lab=vdd}
-C {capa.sym} -240 480 0 0 {name=Cw1 value=10f m=1}
-C {lab_pin.sym} -240 450 0 0 {name=l30 lab=vbn}
-C {lab_pin.sym} -240 510 0 0 {name=l31 lab=vss}
-C {capa.sym} -140 480 0 0 {name=Cw2 value=3f m=1}
-C {lab_pin.sym} -140 450 0 0 {name=l32 lab=vp}
-C {lab_pin.sym} -140 510 0 0 {name=l33 lab=vss}
-C {capa.sym} -40 480 0 0 {name=Cw3 value=5f m=1}
-C {lab_pin.sym} -40 450 0 0 {name=l34 lab=vr}
-C {lab_pin.sym} -40 510 0 0 {name=l35 lab=vss}
-C {capa.sym} 60 480 0 0 {name=Cw4 value=2f m=1}
-C {lab_pin.sym} 60 450 0 0 {name=l36 lab=start}
-C {lab_pin.sym} 60 510 0 0 {name=l37 lab=vss}
