@@ -65,7 +65,7 @@ load bias -silent
 tech unlock *
 
 # KIT DEVICES
-# Every MOS has its own guard ring; neighbours share the ring side between them.
+# Every MOS has its own guard ring, and neighbours in a row share the ring side between them.
 set nfet [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 w 2 l 4 nf 1 guard 1 topc 1 botc 0]
 set plvt [magic::gencell_makecell sky130::sky130_fd_pr__pfet_01v8_lvt w 1 l 4 nf 1 guard 1 topc 1 botc 0]
 set pair [magic::gencell_makecell sky130::sky130_fd_pr__pfet_01v8_lvt w 1 l 4 nf 2 guard 1 topc 1 botc 0]
@@ -112,6 +112,9 @@ set last [expr {$index - 1}]
 paint_box metal1 [expr {$nmos_x(1) - 1.98}] 1.005 [expr {$nmos_x([expr {$last - 1}]) + 1.98}] 1.235
 
 # PMOS ROW
+# M4 and M3 are the two fingers of one generated device, mirrored about their shared vdd source,
+# which is as close as two single-finger devices can be interleaved. A dummy on one side and M5,
+# of the same size, on the other give both the same neighbours.
 set m1_x $nmos_x([lsearch $nmos_row M1])
 set pair_x $m1_x
 set dummy_left [expr {$pair_x - $pair_half - $nmos_pitch / 2}]
@@ -193,8 +196,9 @@ set strips_east [expr {[lindex $m2_drains end] + 0.16}]
 paint_box metal2 [expr {min($strips_west, $m4_drain - 0.16)}] [expr {$vp_y - $bus / 2}] $strips_east [expr {$vp_y + $bus / 2}]
 
 # RESISTOR
-# 26 strips across the array after a quarter turn, strip 0 at the top. Strips 0 and 25 are
-# dummies on vss, 1 to 24 run in series from vr (strip 1, west end) to vss (strip 24, west end).
+# One generated array of 26 strips, turned a quarter so that the strips run east to west, strip 0
+# at the top. Strips 0 and 25 are dummies on vss. Strips 1 to 24 run in series, joined at
+# alternate ends, from vr (strip 1, west end) to vss (strip 24, west end).
 place $res rchain $res_x $res_y 90
 set pad_west [expr {$res_x - 58.0}]
 set pad_east [expr {$res_x + 58.0}]
@@ -238,11 +242,10 @@ foreach x [list [expr {$nmos_x(0) - 2.145}] [expr {$nmos_x($last) + 2.145}]] {
 # Kept apart from the matched rows. The top plate (start) is reached through a met3 pad held
 # 1.34 um from the capm, as capm.11 asks of unrelated met3.
 place $cap c1 $cap_x $cap_y
-set pad_x [expr {$start_pad}]
-via2 $pad_x $start_y
-via3 $pad_x [expr {$start_y + 0.6}]
-paint_box metal3 [expr {$pad_x - 0.3}] [expr {$start_y - 0.3}] [expr {$pad_x + 0.3}] [expr {$start_y + 0.9}]
-paint_box metal4 [expr {$pad_x - 0.3}] [expr {$start_y + 0.3}] [expr {$cap_x - 5.3}] [expr {$start_y + 0.9}]
+via2 $start_pad $start_y
+via3 $start_pad [expr {$start_y + 0.6}]
+paint_box metal3 [expr {$start_pad - 0.3}] [expr {$start_y - 0.3}] [expr {$start_pad + 0.3}] [expr {$start_y + 0.9}]
+paint_box metal4 [expr {$start_pad - 0.3}] [expr {$start_y + 0.3}] [expr {$cap_x - 5.3}] [expr {$start_y + 0.9}]
 
 # Bottom plate (vss) through a met3 tab to the resistor ring
 set plate_bottom [expr {$cap_y - 5.2}]
