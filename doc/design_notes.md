@@ -264,3 +264,33 @@ The record cannot be shorter. It holds the 250 us reset, one conversion for the 
 The PWL clock was tried because ngspice misses some of the PULSE clock's edge breakpoints (see the adc_dc note). With every edge resolved the kit cells still need both tolerances, so resolving the edges alone does not keep the ring right.
 
 Fix: the deck selects KLU, which factors the 7444 equations in a third of the default solver's time, and keeps its tolerances and the 1 us step limit. The run is a quarter shorter, and power_nw moved by 0.0004 nW.
+
+## Bias layout
+
+The bias is drawn by `layout/bias.tcl` from the kit's own generators (nfet_01v8, pfet_01v8_lvt, pfet_01v8, res_high_po_0p35, cap_mim_m3_1) with the wiring painted by the script. The cell is 119.9 x 34.6 um, and most of it is the resistor array.
+
+- NMOS row, west to east: dummy, four M2, M1, four M2, dummy. Every device is one 2/4 finger of the same generated cell in its own p-tap ring, and neighbours share the ring side between them. All face the same way, source west and drain east, with the gate contact on top. The nine active gates share one met1 line, which is vbn, and M1's drain rises onto it. M2's drains and sources drop on met1 to the vp and vr lines (met2) under the row. The dummies have every terminal on the ring.
+- PMOS row above it: dummy, M4 and M3, M5, dummy, then M6. M4 and M3 are the two fingers of one generated device, mirrored about their shared vdd source. With one finger each that is as far as they can be interleaved, and M5 (the same 1/4 size) on one side and a dummy on the other give both the same neighbours. Sources drop onto the n-tap ring, and a met1 rail over the ring tops carries vdd.
+- Between the rows run the start line and the vbn line, both on met2. vbn is one met2 track from the pin at the west edge to M6's drain, and M3's drain comes straight down on met1 across it onto the NMOS gate line.
+- R1 is one generated array of 26 strips (L = 114 um), turned so that the strips run east to west under the rows. Strips 1 to 24 are joined at alternate ends by met1, from vr at the west end of strip 1 to vss at the west end of strip 24. Strips 0 and 25 are dummies tied to the ring.
+- C1 sits east of the rows, over the resistor array's ring. Its top plate (start) is reached on met4 from a met3 pad 1.34 um from the capm, as capm.11 asks of unrelated met3, and its bottom plate reaches the resistor ring through a met3 tab.
+
+| Port | Layer | Place |
+|---|---|---|
+| vbn | met2 | west edge, on the vbn line |
+| vdd | met1 | rail over the PMOS ring tops |
+| vss | met1 | tie from the east NMOS dummy to the resistor ring |
+
+The ratio M2:M1 rests on nine identical single fingers of one cell in one row, all facing the same way, with M1 at the centroid of M2's eight copies. The extraction gives every one of them 0.58 um2 of drain and source, as in the schematic. No device changed for LVS, and the schematic only lost its wire loads Cw1 to Cw4.
+
+DRC and LVS passed on the first full run. What failed first was the planted fault's own comment. With M6's drain on vp in the schematic and the layout, the extracted bias does not start at tt or ss, but at ff, 70 C leakage starts it and it settles 0.63 ms after the ramp starts, so the row holds there (`signoff sim signoff/bias.toml bias_startup --corner ff` on a patched copy). The fault is caught at tt and ss, and the patch's header now says so. Deleting the wire loads' text lines also moved the schematic hunk, so the patch was made again against the new files.
+
+Figures from `signoff run signoff/bias.toml -j 2` (extracted) and `signoff sim signoff/bias.toml bias_startup --corner C --schematic`:
+
+| Corner | t_settle_ms, extracted | t_settle_ms, schematic | tail_na, extracted | tail_na, schematic |
+|---|---|---|---|---|
+| tt | 0.0780 | 0.0747 | 75.00 | 75.00 |
+| ss | 0.0917 | 0.0891 | 59.59 | 59.60 |
+| ff | 0.0733 | 0.0709 | 99.68 | 99.68 |
+
+The extraction holds 89.5 fF of wiring (pex wiring_fF). Per net that is 24.1 fF on vbn, 20.1 fF on vp, 14.9 fF on vr and 14.5 fF on start, against the estimates of 10, 3, 5 and 2 fF that the schematic carried. The extra load slows settling by about 3 % and leaves the currents as they were.
