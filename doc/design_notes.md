@@ -285,7 +285,7 @@ The ratio M2:M1 rests on nine identical single fingers of one cell in one row, a
 
 DRC and LVS passed on the first full run. What failed first was the planted fault's own comment. With M6's drain on vp in the schematic and the layout, the extracted bias does not start at tt or ss, but at ff, 70 C leakage starts it and it settles 0.63 ms after the ramp starts, so the row holds there (`signoff sim signoff/bias.toml bias_startup --corner ff` on a patched copy). The fault is caught at tt and ss, and the patch's header now says so. Deleting the wire loads' text lines also moved the schematic hunk, so the patch was made again against the new files.
 
-Figures from `signoff run signoff/bias.toml -j 2` (extracted) and `signoff sim signoff/bias.toml bias_startup --corner C --schematic`:
+Figures from `signoff run signoff/bias.toml -j 2` (extracted) and `signoff sim signoff/bias.toml bias_startup --corner C --schematic` (the schematic without its wire loads):
 
 | Corner | t_settle_ms, extracted | t_settle_ms, schematic | tail_na, extracted | tail_na, schematic |
 |---|---|---|---|---|
@@ -293,4 +293,4 @@ Figures from `signoff run signoff/bias.toml -j 2` (extracted) and `signoff sim s
 | ss | 0.0917 | 0.0891 | 59.59 | 59.60 |
 | ff | 0.0733 | 0.0709 | 99.68 | 99.68 |
 
-The extraction holds 89.5 fF of wiring (pex wiring_fF). Per net that is 24.1 fF on vbn, 20.1 fF on vp, 14.9 fF on vr and 14.5 fF on start, against the estimates of 10, 3, 5 and 2 fF that the schematic carried. The extra load slows settling by about 3 % and leaves the currents as they were.
+The extraction holds 89.5 fF of wiring (pex wiring_fF). Per net that is 24.1 fF on vbn, 20.1 fF on vp, 14.9 fF on vr and 14.5 fF on start, against the estimates of 10, 3, 5 and 2 fF that the schematic carried. The drawn wiring slows settling by 3 to 4 % and leaves the currents as they were.
