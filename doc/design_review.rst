@@ -234,5 +234,45 @@ One review read the plan for these releases against the landed decks and signoff
    * - 29
      - An extracted comparator renumbers its devices, so the power bench's tail current and comp_noise's device noise, both read by device name, would void their runs once the comparator is drawn.
      - high
-     - Not yet fixed. Both benches must read nets and ports before the comparator's layout key lands, in release 0.5. It stands in the open items.
-     - power and comp_noise on the extracted comparator, with release 0.5.
+     - The power bench's guard reads a replica of one tail device that the bench hangs on the net vbn inside adc_analog, three times its current against 75 nA +/- 20 %. comp_noise keeps the pair's and tail's own terms (finding 33), and the characterisation gives its deck the schematic comparator inside the run's otherwise extracted netlist.
+     - power and model_match on the extracted comparator in the CI run that the README records.
+
+Review of release 0.4 and of the plan for release 0.5
+-----------------------------------------------------
+
+One review ran the landed droop deck under mismatch seeds. A second read the plan for drawing the comparator, switches and bias against the landed schematics, with layouts and decks of its own. No limit was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 26 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 30
+     - Droop at ff, 1.1 V, 70 C was met only at the nominal draw. Seeds 1 to 12 read 0.062 to 0.377 LSB, because the off switch's pfet (0.42/0.35 um lvt, about 28 mV of threshold sigma) leaks one e-fold more for each 42.5 mV of its draw.
+     - high
+     - M2 of tpswitch is 0.42/0.5 um, past the lvt pfet's threshold roll-off, which cut the nominal droop 25 times and its threshold sigma to about 24 mV. M1 grew to 0.84/0.35 um so that the top plate still settles at ss, 1.1 V, 0 C, to 12 uV of a full-scale step in the worst of 12 seeds. The design notes give every size tried.
+     - top_plate_droop in the tpswitch configuration (ff, 1.1 V, 30 samples, mean + 3 sigma, extracted switch), and adc_dc and top_plate_parasitic on the resized switch.
+   * - 31
+     - A comparator pair drawn A B B A with two fingers each gives M1's drain both row ends and M2's the middle strip. With those areas comp_offset moved by 0.92 mV and comp_resolve decided wrong at -0.49 mV at tt.
+     - high
+     - Four 3 um fingers each in the order A A B B B B A A, so each drain is two inner strips, with the schematic at nf = 4 to give the same areas. d1 and d2, x1 and x2, and inp and inn are drawn as mirrors.
+     - comparator_resolve at every corner in the comparator configuration, comp_offset on the extracted comparator in lastbit, and the planted slip ``comparator_pair_order`` (fingers A B B A A B B A), which comparator_resolve must catch.
+   * - 32
+     - The planted bias fault patched the schematic only. With the bias drawn, every bench would simulate the unchanged layout, so the slip could trip only the netlist match.
+     - high
+     - ``bias_kick_drain`` patches the schematic and the layout script together and is built by ``make netlists layout``, so LVS matches and the bench sees the fault.
+     - bias_startup in the bias configuration, which gives no settling time at tt and ss under the fault.
+   * - 33
+     - A noise estimate read from the comparator's nets alone would be 95 % the precharge devices, which are off while the latch integrates, and would raise the estimate from 86 to about 410 uV.
+     - medium
+     - comp_noise keeps the pair's and tail's own terms by name on the schematic comparator and says so, because wiring adds no noise.
+     - model_linearity and model_match, whose characterisation prints the estimate, on the extracted comparator.
+   * - 34
+     - A droop row for the tpswitch configuration at ff and 1.3 V, as first planned, reads 0.0026 LSB and could not fail. Zero and four times the drain area on the top node moved the droop at 1.1 V by under 1 %, so the drift is M2's channel and not its junction.
+     - medium
+     - The locked row runs at ff with vdd = 1.1 V under 30 samples at 3 sigma. The layout keeps the channels as the schematic draws them and adds no device on the top node.
+     - top_plate_droop in the tpswitch configuration.
