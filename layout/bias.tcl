@@ -3,7 +3,7 @@
 
 # PITCHES AND PLACES
 set nmos_pitch 5.43        ;# ring to ring, nfet 2/4 and pfet_01v8_lvt 1/4
-set pair_half 4.86         ;# half of the M4/M3 pair's ring
+set mirror_half 13.44      ;# half of the M3/M4 row's ring
 set kick_half 1.215        ;# half of M6's ring
 set pmos_y 5.3             ;# PMOS row centre, the NMOS row sits on y = 0
 set res_x 59.7             ;# resistor array centre
@@ -25,7 +25,7 @@ set bus 0.4
 # M1 sits in the middle of M2's eight copies, with a dummy at each end.
 set nmos_row {dummy M2 M2 M2 M2 M1 M2 M2 M2 M2 dummy}
 puts "NMOS row: $nmos_row"
-puts "PMOS row: dummy M4|M3 M5 dummy M6"
+puts "PMOS row: dummy (D M4 M3 M3 M4 D) M5 dummy M6"
 
 # DRAWING
 proc um {value} { format "%.3fum" $value }
@@ -68,7 +68,7 @@ tech unlock *
 # Every MOS has its own guard ring, and neighbours in a row share the ring side between them.
 set nfet [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 w 2 l 4 nf 1 guard 1 topc 1 botc 0]
 set plvt [magic::gencell_makecell sky130::sky130_fd_pr__pfet_01v8_lvt w 1 l 4 nf 1 guard 1 topc 1 botc 0]
-set pair [magic::gencell_makecell sky130::sky130_fd_pr__pfet_01v8_lvt w 1 l 4 nf 2 guard 1 topc 1 botc 0]
+set mirror [magic::gencell_makecell sky130::sky130_fd_pr__pfet_01v8_lvt w 0.5 l 4 nf 6 guard 1 topc 1 botc 0]
 set kick [magic::gencell_makecell sky130::sky130_fd_pr__pfet_01v8 w 1 l 1 nf 1 guard 1 topc 1 botc 0]
 set res [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_0p35 w 0.35 l 114 nx 26 guard 1]
 set cap [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 10 l 10]
@@ -112,17 +112,19 @@ set last [expr {$index - 1}]
 paint_box metal1 [expr {$nmos_x(1) - 1.98}] 1.005 [expr {$nmos_x([expr {$last - 1}]) + 1.98}] 1.235
 
 # PMOS ROW
-# M4 and M3 are the two fingers of one generated device, mirrored about their shared vdd source,
-# which is as close as two single-finger devices can be interleaved. A dummy on one side and M5,
-# of the same size, on the other give both the same neighbours.
+# M4 and M3 are two 0.5 um fingers each on one diffusion, ordered M4 M3 M3 M4 with a dummy finger at
+# each end, so both share a centroid and every active finger has a gate on either side. The strip
+# nets below run west to east. The dummies have their gates and both strips on vp, so LVS drops
+# them. A dummy cell on one side and M5, of the same size, on the other flank the row alike.
+set mirror_strips {vp vp vdd vbn vdd vp vp}
 set m1_x $nmos_x([lsearch $nmos_row M1])
-set pair_x $m1_x
-set dummy_left [expr {$pair_x - $pair_half - $nmos_pitch / 2}]
-set m5_x [expr {$pair_x + $pair_half + $nmos_pitch / 2}]
+set mirror_x $m1_x
+set dummy_left [expr {$mirror_x - $mirror_half - $nmos_pitch / 2}]
+set m5_x [expr {$mirror_x + $mirror_half + $nmos_pitch / 2}]
 set dummy_right [expr {$m5_x + $nmos_pitch}]
 set kick_x [expr {$dummy_right + $nmos_pitch / 2 + $kick_half}]
 place $plvt pd0 $dummy_left $pmos_y
-place $pair pair $pair_x $pmos_y
+place $mirror mirror $mirror_x $pmos_y
 place $plvt m5 $m5_x $pmos_y
 place $plvt pd1 $dummy_right $pmos_y
 place $kick m6 $kick_x $pmos_y
@@ -144,17 +146,31 @@ foreach x [list $dummy_left $dummy_right] {
     to_ring [expr {$x - 2.145}]
     to_ring [expr {$x + 2.145}]
 }
-to_ring $pair_x
 to_ring [expr {$m5_x - 2.145}]
 to_ring [expr {$kick_x - 0.645}]
 
-# vp gate line: M4 (left finger, diode), M3 and M5
-set m4_drain [expr {$pair_x - 4.29}]
-set m3_drain [expr {$pair_x + 4.29}]
+# The mirror's diffusion edges, gate contacts and ring lie 0.25 um nearer the row centre line than
+# those of the 1 um devices.
+set index 0
+foreach net $mirror_strips {
+    set x [expr {$mirror_x + ($index - 3) * 4.29}]
+    switch $net {
+        vp { strip $x [expr {$diff_top - 0.25}] $gate_top }
+        vdd {
+            strip $x [expr {$diff_bottom + 0.25}] [expr {$ring_bottom + 0.105}]
+            mcon $x [expr {$ring_bottom + 0.25}]
+        }
+        vbn { set m3_drain $x }
+    }
+    incr index
+}
+
+# vp gate line: every mirror finger, then M5. M4's west strip takes vp down to the channel.
+set m4_drain [expr {$mirror_x - 8.58}]
 set m5_drain [expr {$m5_x + 2.145}]
 set m6_drain [expr {$kick_x + 0.645}]
-paint_box metal1 [expr {$m4_drain - 0.115}] $gate_bottom [expr {$m5_x + 1.98}] $gate_top
-strip $m4_drain $diff_top $gate_top
+paint_box metal1 [expr {$mirror_x - 12.985}] [expr {$gate_bottom - 0.25}] [expr {$mirror_x + 12.985}] $gate_top
+paint_box metal1 $mirror_x $gate_bottom [expr {$m5_x + 1.98}] $gate_top
 
 # vdd rail on the top side of the rings
 set ring_top [expr {$pmos_y + 1.155}]
@@ -162,11 +178,13 @@ set rail_west [expr {$dummy_left - $nmos_pitch / 2}]
 set rail_east [expr {$kick_x + $kick_half}]
 paint_box viali $rail_west [expr {$ring_top - 0.085}] $rail_east [expr {$ring_top + 0.085}]
 paint_box metal1 [expr {$rail_west - 0.03}] [expr {$ring_top - 0.145}] [expr {$rail_east + 0.03}] [expr {$ring_top + 0.145}]
+# li up from the mirror's ring, which lies under the rail
+paint_box li [expr {$mirror_x - 13.525}] [expr {$ring_top - 0.335}] [expr {$mirror_x + 13.525}] [expr {$ring_top + 0.085}]
 
 # CHANNEL BETWEEN THE ROWS
 # M3's drain runs straight down onto the NMOS gate line, and vp leaves M4's drain on met2.
-strip $m3_drain $diff_bottom 1.005
-strip $m4_drain $diff_bottom [expr {$vp_drop_y - 0.16}]
+strip $m3_drain [expr {$diff_bottom + 0.25}] 1.005
+strip $m4_drain [expr {$diff_bottom + 0.25}] [expr {$vp_drop_y - 0.16}]
 via1 $m4_drain $vp_drop_y
 strip $m5_drain $diff_bottom $start_y
 via1 $m5_drain $start_y

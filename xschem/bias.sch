@@ -8,6 +8,10 @@ T {CORE} -260 -360 0 0 0.4 0.4 {}
 T {START-UP} 700 -360 0 0 0.4 0.4 {}
 T {mirror diode: lvt, since pfet_01v8 needs about 0.9 V VSG at ss, 0 C} -260 -210 0 0 0.2 0.2 {}
 T {1:1 mirror, L=4 for output resistance} 450 -250 0 0 0.2 0.2 {}
+T {nf=2: M3 and M4 are two 0.5 um fingers each,
+ordered M4 M3 M3 M4 in one row, so M3's drain
+is the middle strip and M4's the two outer ones.
+M4 takes the kit's source areas as its drain areas.} 220 -350 0 0 0.2 0.2 {}
 T {K = 8 copies of M1, ln 8 sets the drop on R} -260 -10 0 0 0.2 0.2 {}
 T {output diode, same W/L as each comparator tail device} 450 -40 0 0 0.2 0.2 {}
 T {2.7 MOhm in 24 strips for 26 nA in M1 at tt.
@@ -68,9 +72,9 @@ N 980 -200 1010 -200 {}
 C {opin.sym} 1080 -90 0 0 {name=p1 lab=vbn}
 C {iopin.sym} 140 -260 0 1 {name=p2 lab=vdd}
 C {iopin.sym} -240 -300 0 1 {name=p3 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 220 -200 0 1 {name=M4 L=4 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 220 -200 0 1 {name=M4 L=4 W=1 nf=2 mult=1 ad="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+2)/2) * (W/nf + 0.29)'" as="'int((nf+1)/2) * W/nf * 0.29'" ps="'2*int((nf+1)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 170 -200 0 0 {name=l1 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 380 -200 0 0 {name=M3 L=4 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 380 -200 0 0 {name=M3 L=4 W=1 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 430 -200 0 1 {name=l2 lab=vdd}
 C {lab_wire.sym} 200 -100 0 1 {name=l3 lab=vp}
 C {sky130_fd_pr/nfet_01v8.sym} 220 0 0 1 {name=M2[7:0] L=4 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
