@@ -331,8 +331,8 @@ The planted fault `comparator_pair_order` orders the fingers A B B A A B B A. Th
 The bias is drawn by `layout/bias.tcl` from the kit's own generators (nfet_01v8, pfet_01v8_lvt, pfet_01v8, res_high_po_0p35, cap_mim_m3_1) with the wiring painted by the script. The cell is 119.9 x 34.6 um, and most of it is the resistor array.
 
 - NMOS row, west to east: dummy, four M2, M1, four M2, dummy. Every device is one 2/4 finger of the same generated cell in its own p-tap ring, and neighbours share the ring side between them. All face the same way, source west and drain east, with the gate contact on top. The nine active gates share one met1 line, which is vbn, and M1's drain rises onto it. M2's drains and sources drop on met1 to the vp and vr lines (met2) under the row. The dummies have every terminal on the ring.
-- PMOS row above it: dummy, M4 and M3, M5, dummy, then M6. M4 and M3 are the two fingers of one generated device, mirrored about their shared vdd source. With one finger each that is as far as they can be interleaved, and M5 (the same 1/4 size) on one side and a dummy on the other give both the same neighbours. Sources drop onto the n-tap ring, and a met1 rail over the ring tops carries vdd.
-- Between the rows run the start line and the vbn line, both on met2. vbn is one met2 track from the pin at the west edge to M6's drain, and M3's drain comes straight down on met1 across it onto the NMOS gate line.
+- PMOS row above it: dummy, the mirror, M5, dummy, then M6. The mirror is one generated device of six 0.5/4 fingers on one diffusion, ordered D M4 M3 M3 M4 D and centred over M1. M3's drain (vbn) is the middle strip, M4's drain (vp) takes the two strips beside the dummies, and vdd takes the two strips between. Both devices share the row's centre as their centroid, and every active finger has a gate on either side. The dummies have their gates and both strips on vp, so LVS drops them. M5 (1/4) on one side and a dummy cell of the same size on the other flank the mirror alike. Sources drop onto the n-tap rings, and a met1 rail over the ring tops carries vdd.
+- Between the rows run the start line and the vbn line, both on met2. vbn is one met2 track from the pin at the west edge to M6's drain, and M3's drain comes straight down on met1 across it onto the NMOS gate line. vp leaves M4's west drain strip on met2 for the line under the NMOS row.
 - R1 is one generated array of 26 strips (L = 114 um), turned so that the strips run east to west under the rows. Strips 1 to 24 are joined at alternate ends by met1, from vr at the west end of strip 1 to vss at the west end of strip 24. Strips 0 and 25 are dummies tied to the ring.
 - C1 sits east of the rows, over the resistor array's ring. Its top plate (start) is reached on met4 from a met3 pad 1.34 um from the capm, as capm.11 asks of unrelated met3, and its bottom plate reaches the resistor ring through a met3 tab.
 
@@ -342,16 +342,20 @@ The bias is drawn by `layout/bias.tcl` from the kit's own generators (nfet_01v8,
 | vdd | met1 | rail over the PMOS ring tops |
 | vss | met1 | tie from the east NMOS dummy to the resistor ring |
 
-The ratio M2:M1 rests on nine identical single fingers of one cell in one row, all facing the same way, with M1 at the centroid of M2's eight copies. The extraction gives every one of them 0.58 um2 of drain and source, as in the schematic. No device changed for LVS, and the schematic only lost its wire loads Cw1 to Cw4.
+The ratio M2:M1 rests on nine identical single fingers of one cell in one row, all facing the same way, with M1 at the centroid of M2's eight copies. The extraction gives every one of them 0.58 um2 of drain and source, as in the schematic.
 
-DRC and LVS passed on the first full run. What failed first was the planted fault's own comment. With M6's drain on vp in the schematic and the layout, the extracted bias does not start at tt or ss, but at ff, 70 C leakage starts it and it settles 0.63 ms after the ramp starts, so the row holds there (`signoff sim signoff/bias.toml bias_startup --corner ff` on a patched copy). The fault is caught at tt and ss, and the patch's header now says so. Deleting the wire loads' text lines also moved the schematic hunk, so the patch was made again against the new files.
+M3 and M4 are nf=2 in the schematic, with W = 1 um in all. M3's drain is one middle strip of 0.145 um2, as the kit's nf=2 areas give. M4's drain is two strips, 0.29 um2, which are the kit's nf=2 source areas, so M4 takes the source formulas for its drain and the reverse. In the extraction Magic splits each strip between the two fingers on it, so M3 keeps its 0.145 um2 and M4 reads half of its own, the dummies beside it holding the other half. Apart from this the schematic only lost its wire loads Cw1 to Cw4.
 
-Figures from `signoff run signoff/bias.toml -j 2` (extracted) and `signoff sim signoff/bias.toml bias_startup --corner C --schematic` (the schematic without its wire loads):
+The 0.5 um fingers fall in the kit's 0.42 to 0.55 um bin of the lvt pfet model, where the 1 um fingers used the bin above, and the bias current moved with them. In the schematic tail_na fell from 99.68 nA to 98.00 nA at ff and by under 0.5 % at tt and ss. A scratch copy of the schematic netlist with nf=1 and the new junction areas gives 99.68 nA at ff again, so the change comes from the finger width alone.
 
-| Corner | t_settle_ms, extracted | t_settle_ms, schematic | tail_na, extracted | tail_na, schematic |
-|---|---|---|---|---|
-| tt | 0.0780 | 0.0747 | 75.00 | 75.00 |
-| ss | 0.0917 | 0.0891 | 59.59 | 59.60 |
-| ff | 0.0733 | 0.0709 | 99.68 | 99.68 |
+DRC and LVS passed on the first run, for the single-finger mirror and for the interleaved one. What failed first was the planted fault's own comment. With M6's drain on vp in the schematic and the layout, the extracted bias does not start at tt or ss, but at ff, 70 C leakage starts it and it settles 0.63 ms after the ramp starts, so the row holds there (`signoff sim signoff/bias.toml bias_startup --corner ff` on a patched copy). The fault is caught at tt and ss, and the patch's header says so. The interleave moved M6 8.6 um east, past the east end of the vp line. The old patch still applied, but its met3 drop would have landed on no vp metal, so it now ends in a met2 stub back to the line. The patched copy passes DRC and LVS and again settles in 0.63 ms at ff.
 
-The extraction holds 89.5 fF of wiring (pex wiring_fF). Per net that is 24.1 fF on vbn, 20.1 fF on vp, 14.9 fF on vr and 14.5 fF on start, against the estimates of 10, 3, 5 and 2 fF that the schematic carried. The drawn wiring slows settling by 3 to 4 % and leaves the currents as they were.
+Figures from `signoff run signoff/bias.toml -j 2` (extracted) and `signoff sim signoff/bias.toml bias_startup --corner tt,ss,ff --schematic -j 2` (the schematic without its wire loads), with the extracted single-finger mirror for comparison:
+
+| Corner | t_settle_ms, single fingers | t_settle_ms, interleaved | t_settle_ms, schematic | tail_na, single fingers | tail_na, interleaved | tail_na, schematic |
+|---|---|---|---|---|---|---|
+| tt | 0.0780 | 0.0767 | 0.0746 | 75.00 | 74.66 | 74.66 |
+| ss | 0.0917 | 0.0907 | 0.0888 | 59.59 | 59.41 | 59.48 |
+| ff | 0.0733 | 0.0697 | 0.0679 | 99.68 | 98.10 | 98.00 |
+
+The extraction holds 103.2 fF of wiring (pex wiring_fF), against 89.5 fF with single fingers. Per net that is 24.6 fF on vbn, 28.1 fF on vp, 14.9 fF on vr and 13.8 fF on start. vp grew by 8 fF with its longer gate line over the six fingers. The drawn wiring slows settling by 2 to 3 % against the schematic, and the extracted and schematic currents agree within 0.2 %.
