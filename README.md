@@ -52,8 +52,8 @@ The datasheet (`doc/datasheet.md`) gives every row with its corner and margin, t
 
 | Command | What it does |
 |---|---|
-| `make` | Netlists the five leaf schematics with xschem, draws the capacitor array with Magic, synthesises the logic with Yosys, writes its gate-level SPICE and compiles the RTL for d_cosim, all into `build/` |
-| `make layout` | Runs `layout/capdac.tcl` in Magic, which prints the array's common-centroid map and each bit's centroid and writes `build/layout/capdac.gds` |
+| `make` | Netlists the five leaf schematics with xschem, draws the five leaves with Magic, synthesises the logic with Yosys, writes its gate-level SPICE and compiles the RTL for d_cosim, all into `build/` |
+| `make layout` | Runs the five scripts in `layout/` in Magic, each writing `build/layout/CELL.gds` and printing its placement (the array's common-centroid map and bit centroids, the pair's strip nets and centroids) |
 | `make adc` | The main job: adc_dc at the typical corner, printing the eight codes and the error |
 | `make -j4 crossings` | Outside CI: bias_startup, comp_resolve, droop and adc_dc at the five crossings, logs in `build/crossings/` (about 9 minutes) |
 | `make model-mismatch` | Outside CI: model_match at tt on mismatch seeds 1 to 5 (MISMATCH_SAMPLES), every sample's codes, residues and trip point in `build/mismatch/model_match.log` |
@@ -62,7 +62,7 @@ The datasheet (`doc/datasheet.md`) gives every row with its corner and margin, t
 | `make datasheet` | Outside CI, after `signoff run signoff/lastbit.toml`: the datasheet's plots from the run folders (needs matplotlib) |
 | `make check` | The test command: the build, pytest, `signoff run` on each configuration in `signoff/`, then the open items in `signoff/pending` |
 
-`.ci/run` installs what the test command uses and calls `make check`. `klayout -zz -r doc/capdac_layout.py` remakes `doc/capdac_layout.png` after `make layout`.
+`.ci/run` installs what the test command uses and calls `make check`. After `make layout`, `klayout -zz -r doc/CELL_layout.py` remakes each layout picture in `doc/` (`doc/switch_layout.py` makes both switches').
 
 ## Tools
 
@@ -71,7 +71,7 @@ The datasheet (`doc/datasheet.md`) gives every row with its corner and margin, t
 | signoff | The project's sign-off. It runs every bench at every corner its rows name and judges each figure against the specification's limits. For the drawn array it also runs DRC, LVS and the extraction. Only its last line SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list in `signoff/pending` |
 | ngspice 45 with d_cosim | Every bench. The RTL runs in Icarus inside ngspice |
 | xschem | Netlists of the leaf schematics, with the PDK's xschemrc |
-| Magic | Draws the capacitor array, and extracts it for LVS and the benches (through signoff) |
+| Magic | Draws the five leaves with the PDK's device generators, and extracts them for LVS and the benches (through signoff) |
 | Netgen | LVS (through signoff) |
 | KLayout | DRC (through signoff) and the layout plot |
 | Icarus Verilog | The RTL through d_cosim, the real-number model and the logic bench |
@@ -91,10 +91,10 @@ The datasheet (`doc/datasheet.md`) gives every row with its corner and margin, t
 | `model/` | The real-number model (`adc_model.sv`), its characterisation at a corner (`characterise.py`), the Icarus run that converts a list of inputs (`convert.py`), the reading of top - ref before each strobe (`residues.py`) and the ideal parameters of the logic bench (`ideal.params`) |
 | `scripts/` | `gates_to_spice.py`, which types the mapped netlist out as SPICE, and `linearity.py`, which gives DNL and INL from a code-density record |
 | `benches/` | Plain ngspice decks, one per bench, the command benches of the model (`model_linearity.py`, `model_match.py` with `model_codes.sv`) and the logic bench (`logic_bench.py` with `logic_bench.sv`) |
-| `signoff/` | The sign-off configurations (`lastbit.toml` for the ADC, `capdac.toml` for the drawn array), the locked limits and the open items. `crossings/corners.toml` adds the crossings and is run only by `make crossings` |
+| `signoff/` | The sign-off configurations (`lastbit.toml` for the ADC, and one for each drawn leaf: `capdac.toml`, `comparator.toml`, `tpswitch.toml`, `bpswitch.toml`, `bias.toml`), the locked limits and the open items. `crossings/corners.toml` adds the crossings and is run only by `make crossings` |
 | `tests/` | pytest tests, test inputs in `tests/cases/`, planted faults in `tests/faults/` |
-| `layout/` | `capdac.tcl`, the Magic script that draws the capacitor array |
-| `doc/` | The datasheet with its plots and `datasheet_plots.py`, which makes them, the design review, the design notes, the crossings, and the layout plot with `capdac_layout.py`, which makes it |
+| `layout/` | One Magic script for each leaf: `capdac.tcl`, `comparator.tcl`, `tpswitch.tcl`, `bpswitch.tcl`, `bias.tcl` |
+| `doc/` | The datasheet with its plots and `datasheet_plots.py`, which makes them, the design review, the design notes, the crossings, and the layout pictures with the KLayout scripts that make them |
 
 ## Capacitor array layout
 
