@@ -6,12 +6,10 @@ S {}
 E {}
 T {SWITCHES} -60 -240 0 0 0.4 0.4 {}
 T {DECODE} -60 300 0 0 0.4 0.4 {}
-T {WIRE LOADS} -60 1300 0 0 0.4 0.4 {}
 T {M1 to M6 at 1/0.15 pass 0 to 0.25 V with over 0.5 V of drive at ss and 1.1 V, and settle 1.2 pF in well under 1 us.} -60 180 0 0 0.2 0.2 {}
 T {L = 0.5 keeps the leakage of nine cells under 1 nA at ff and 70 C.} -60 340 0 0 0.2 0.2 {}
 T {series pull-ups at twice the width} 560 440 0 0 0.2 0.2 {}
 T {series pull-ups at twice the width} 560 940 0 0 0.2 0.2 {}
-T {Estimated until the cell is drawn} -60 1340 0 0 0.2 0.2 {}
 N -160 -60 20 -60 {}
 N 20 0 50 0 {}
 N 210 0 280 0 {}
@@ -169,12 +167,6 @@ C {sky130_fd_pr/pfet_01v8.sym} 840 500 0 0 {name=M19 L=0.5 W=0.42 nf=1 mult=1 ad
 C {sky130_fd_pr/nfet_01v8.sym} 840 600 0 0 {name=M20 L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 840 1000 0 0 {name=M21 L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 840 1100 0 0 {name=M22 L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {capa.sym} 0 1420 0 0 {name=Cw0 m=1 value=5f footprint=1206 device="wire load"}
-C {capa.sym} 140 1420 0 0 {name=Cw1 m=1 value=1f footprint=1206 device="wire load"}
-C {capa.sym} 280 1420 0 0 {name=Cw2 m=1 value=1f footprint=1206 device="wire load"}
-C {capa.sym} 420 1420 0 0 {name=Cw3 m=1 value=1f footprint=1206 device="wire load"}
-C {capa.sym} 560 1420 0 0 {name=Cw4 m=1 value=1f footprint=1206 device="wire load"}
-C {capa.sym} 700 1420 0 0 {name=Cw5 m=1 value=1f footprint=1206 device="wire load"}
 C {lab_pin.sym} 50 0 0 1 {name=l8 lab=vss}
 C {lab_pin.sym} 210 0 0 0 {name=l9 lab=vdd}
 C {lab_pin.sym} -50 0 0 0 {name=l10 lab=sample}
@@ -231,15 +223,3 @@ C {lab_pin.sym} 890 1000 0 1 {name=l60 lab=vdd}
 C {lab_pin.sym} 890 1100 0 1 {name=l61 lab=vss}
 C {lab_wire.sym} 760 1050 0 0 {name=l62 lab=sel_gnd}
 C {lab_pin.sym} 940 1050 0 1 {name=l63 lab=sel_gnd_b}
-C {lab_pin.sym} 0 1390 0 0 {name=l64 lab=bot}
-C {lab_pin.sym} 0 1450 0 0 {name=l65 lab=vss}
-C {lab_pin.sym} 140 1390 0 0 {name=l66 lab=sample_b}
-C {lab_pin.sym} 140 1450 0 0 {name=l67 lab=vss}
-C {lab_pin.sym} 280 1390 0 0 {name=l68 lab=sel_ref}
-C {lab_pin.sym} 280 1450 0 0 {name=l69 lab=vss}
-C {lab_pin.sym} 420 1390 0 0 {name=l70 lab=sel_ref_b}
-C {lab_pin.sym} 420 1450 0 0 {name=l71 lab=vss}
-C {lab_pin.sym} 560 1390 0 0 {name=l72 lab=sel_gnd}
-C {lab_pin.sym} 560 1450 0 0 {name=l73 lab=vss}
-C {lab_pin.sym} 700 1390 0 0 {name=l74 lab=sel_gnd_b}
-C {lab_pin.sym} 700 1450 0 0 {name=l75 lab=vss}
