@@ -53,10 +53,9 @@ tech unlock *
 
 # PLACEMENT
 # Each device is made apart from the others and then moved into its row, because Magic will not
-# place a cell on an exact copy of itself. Rows align on their rails, the pfets'
-# tops at the vdd rail and the nfets' bottoms at the vss rail.
-# A shared ring strip keeps only its western device's contacts, because two devices of different
-# heights space their contacts differently along it.
+# place a cell on an exact copy of itself. Rows align on their rails, the pfets' tops at vdd and
+# the nfets' bottoms at vss. A shared ring strip keeps only its western device's contacts,
+# because two devices of different heights space their contacts differently along it.
 proc make {name model w l contact rail first} {
     global made
     set spot [um [expr {[incr made] * 10}]]
@@ -88,13 +87,11 @@ foreach column $columns {
     incr index
 }
 
-set width_sum 0.0
 set p_height 0.0
 set n_height 0.0
 foreach column $columns {
     lassign $column p_name - - - - - - n_name
     lassign $size($p_name) x1 y1 x2 y2
-    set width_sum [expr {$width_sum + $x2 - $x1}]
     set p_height [expr {max($p_height, $y2 - $y1)}]
     lassign $size($n_name) x1 y1 x2 y2
     set n_height [expr {max($n_height, $y2 - $y1)}]
