@@ -1,7 +1,7 @@
 SHELL := /bin/bash
 PYTHON ?= python3
 CELLS := capdac bpswitch tpswitch comparator bias
-DRAWN := capdac bpswitch
+DRAWN := capdac bpswitch tpswitch
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory; set top_is_subckt 1'
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIGS := $(wildcard signoff/*.toml)

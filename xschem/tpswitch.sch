@@ -5,12 +5,10 @@ V {}
 S {}
 E {}
 T {TOP-PLATE SWITCH} -60 -240 0 0 0.4 0.4 {}
-T {WIRE LOADS} -60 460 0 0 0.4 0.4 {}
 T {M1 is the smallest lvt device, for the least charge injection and junction leakage on top.} 380 -40 0 0 0.2 0.2 {}
 T {It keeps 0.55 V of drive at ss.} 380 -20 0 0 0.2 0.2 {}
 T {M2 matches M1 so that their channel charges partly cancel.} 380 10 0 0 0.2 0.2 {}
 T {The local inverter has L = 1 for low leakage.} 100 380 0 0 0.2 0.2 {}
-T {Estimated until the cell is drawn} -60 500 0 0 0.2 0.2 {}
 N 20 0 50 0 {}
 N 210 0 280 0 {}
 N 20 -60 20 -30 {}
@@ -48,8 +46,6 @@ C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=M1 L=0.35 W=0.42 nf=1 mult=1 ad
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 0 2 0 {name=M2 L=0.35 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 0 220 0 0 {name=M3 L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 0 320 0 0 {name=M4 L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {capa.sym} 0 580 0 0 {name=Cwtop m=1 value=5f footprint=1206 device="wire load"}
-C {capa.sym} 120 580 0 0 {name=Cwtrack m=1 value=2f footprint=1206 device="wire load"}
 C {lab_pin.sym} 50 0 0 1 {name=l6 lab=vss}
 C {lab_pin.sym} 210 0 0 0 {name=l7 lab=vdd}
 C {lab_pin.sym} 20 170 0 0 {name=l8 lab=vdd}
@@ -57,7 +53,3 @@ C {lab_pin.sym} 20 370 0 0 {name=l9 lab=vss}
 C {lab_pin.sym} 50 220 0 1 {name=l10 lab=vdd}
 C {lab_pin.sym} 50 320 0 1 {name=l11 lab=vss}
 C {lab_wire.sym} 200 270 0 0 {name=l12 lab=track_b}
-C {lab_pin.sym} 0 550 0 0 {name=l13 lab=top}
-C {lab_pin.sym} 0 610 0 0 {name=l14 lab=vss}
-C {lab_pin.sym} 120 550 0 0 {name=l15 lab=track_b}
-C {lab_pin.sym} 120 610 0 0 {name=l16 lab=vss}
