@@ -3,8 +3,8 @@
 
 # SIZES
 # W (all fingers), L and nf of each device, as in the schematic
-set size(M1) {0.42 0.35 1}    ;# nfet_01v8_lvt, top to vcm
-set size(M2) {0.42 0.35 1}    ;# pfet_01v8_lvt, top to vcm
+set size(M1) {0.84 0.35 1}    ;# nfet_01v8_lvt, top to vcm
+set size(M2) {0.42 0.5 1}     ;# pfet_01v8_lvt, top to vcm
 set size(M3) {0.42 1 1}       ;# pfet_01v8, inverter
 set size(M4) {0.42 1 1}       ;# nfet_01v8, inverter
 set model(M1) nfet_01v8_lvt

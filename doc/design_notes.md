@@ -264,3 +264,94 @@ The record cannot be shorter. It holds the 250 us reset, one conversion for the 
 The PWL clock was tried because ngspice misses some of the PULSE clock's edge breakpoints (see the adc_dc note). With every edge resolved the kit cells still need both tolerances, so resolving the edges alone does not keep the ring right.
 
 Fix: the deck selects KLU, which factors the 7444 equations in a third of the default solver's time, and keeps its tolerances and the 1 us step limit. The run is a quarter shorter, and power_nw moved by 0.0004 nW.
+
+## Droop under mismatch
+
+At ff, 1.1 V, 70 C the droop was met at the nominal draw (0.113 LSB) but not under mismatch. Seeds 1 to 12 read 0.062 to 0.377 LSB, and the drift followed the threshold draw of the off switch's pfet (M2 of tpswitch, pfet_01v8_lvt 0.42/0.35 um, about 28 mV of sigma), one e-fold for each 42.5 mV. About one part in eight would fail the specification's 0.25 LSB, and a 3-sigma draw reaches about 0.8 LSB. Drawing cannot change that, so the switch was resized before it was drawn.
+
+The lvt pfet's threshold rolls off steeply below L = 0.5 um. At L = 0.5 the nominal droop falls 25 times, far more than the length alone gives, and the larger area cuts the threshold sigma to about 24 mV. The same roll-off also set M2's share of the conduction while track is high, so a longer M2 slows the top plate's settling at ss, 1.1 V, 0 C. The droop deck reads that settling as high_before, the top - ref left after track from the 0.22 V step that sampling vin = vref puts on the top plate. Its ss run is the ADC's cycle 0 at the slowest corner.
+
+Each size was run with `signoff sim` through a scratch configuration that includes `signoff/lastbit.toml` and adds sampled rows on droop_lsb at ff, 1.1 V and on high_before at ss (seeds 1 to 12, schematic switch, extracted array). It was not committed.
+
+| M1 (nfet_01v8_lvt) | M2 (pfet_01v8_lvt) | Droop at ff, 1.1 V, nominal | Droop, mean + 3 sigma of 12 seeds | Settling error at ss, nominal | Settling error at ss, worst of 12 seeds |
+|---|---|---|---|---|---|
+| 0.42/0.35 | 0.42/0.35 | 0.113 LSB | 0.062 to 0.377 LSB, sigma 0.083 LSB (the review's run) | 0.45 uV | not run |
+| 0.42/0.35 | 0.42/1 | 0.0024 LSB | 0.0035 LSB | 574 uV | not run |
+| 0.42/0.35 | 0.42/0.5 | 0.0046 LSB | 0.0094 LSB | 17.5 uV | 138 uV |
+| 0.84/0.35 | 0.42/1 | 0.0022 LSB | not run | 43 uV | not run |
+| 0.42/0.35 | 0.84/1 | 0.0026 LSB | not run | 46 uV | not run |
+| 0.84/0.35 | 0.42/0.5 | 0.0046 LSB | 0.0093 LSB | under 12 uV | 12 uV |
+
+Fix: M2 is 0.42/0.5 um and M1 is 0.84/0.35 um. M1 now carries the settling, so the worst seed leaves 12 uV (0.013 LSB) of a full-scale step after track, and the droop under mismatch is 0.009 LSB against the 0.25 LSB limit. The drift at vin = 250 mV, which M1 sets, stays under 0.002 LSB. The charge that the two switches inject is matched between the top and reference plates, and low_before, the same residue with no step, read -0.9 to +27 uV over the 12 seeds at ss. The locked row of the switch's own configuration judges the droop on the extracted switch under 30 samples at 3 sigma.
+
+## Comparator layout
+
+The comparator is drawn by `layout/comparator.tcl`, 48 x 27 um (1296 um2), mirrored about the vertical axis through the input pair's centroid. The M1 side (d1, s1, x1, y1, outb) lies to the left and the M2 side to the right. From the bottom up:
+
+- A p-tap ring along the bottom and both sides, with vbn leaving on met2 at the bottom edge.
+- The three tail devices in one row, each its own instance, their gates joined by a met2 line on vbn.
+- The tail track t on met2, then the two input lines on met1. inp leaves on the left and inn on the right, each 43.3 um long and crossing the whole row, so each line passes over four fingers of the other input.
+- The pair row: ten fingers of nfet_01v8_lvt (W = 3 um, L = 4 um) on one diffusion, ordered D A A B B B B A A D. Drain strips are shared by two fingers of one device, so d1 takes strips 2 and 8 and d2 strips 4 and 6 (counting the dummies' outer strips as 0 and 10), and the tail takes the rest. Both devices have their centroid on the axis. The script prints the strip nets and each device's centroid and drain strip count.
+- The drain tracks d1 and d2 on met2 between two vss shields, the upper one over a p-tap line.
+- The latch nfets (M7, M8), the transfer gates, and the buffer and NOR nfets, then a channel of met2 tracks (out, outb, vss, x1, x2, vss, strobe from the bottom), then the pfets in one n-well under an n-tap ring. Each nfet shares its gate line with the pfet above it through the channel.
+
+Each net of a mirrored pair is drawn as the mirror image of the other. Where a pair crosses the axis (x1 and x2, out and outb), the two nets take adjacent tracks of equal length, so each sees the other on one side and the same kind of neighbour on the other. d1 and d2 both rise from the lower drain track, so each crosses the other's track once. Extracted with `signoff extract signoff/comparator.toml comparator`:
+
+| Net | Capacitance | Net | Capacitance |
+|---|---|---|---|
+| d1 | 8.852 fF | d2 | 8.872 fF |
+| x1 | 12.641 fF | x2 | 12.641 fF |
+| s1 | 1.139 fF | s2 | 1.139 fF |
+| inp | 14.95 fF | inn | 13.68 fF |
+
+At the measured 0.45 mV a femtofarad on d1 alone, the 0.02 fF between d1 and d2 is worth about 0.01 mV. Of inn's 13.68 fF, 3.87 fF is to inp. The weights bench at ff on the extracted comparator and array reads c_parasitic_ff = 236.7 fF (top_ratio 0.894) against 218.9 fF with the schematic comparator, inside the 250 fF limit (one run each at ff, the first through a scratch configuration that includes `signoff/lastbit.toml` and gives the comparator its layout).
+
+The schematic's pair devices now carry nf=4, so the kit's area formulas give each drain the two inner strips that are drawn (1.74 um2) instead of 3.48 um2 for nf=1. The estimated wire loads Cw1 to Cw9 are gone.
+
+What failed first:
+
+- LVS refused the first layout, whose dummies had their gates on vss and both sides on t: signoff drops a dummy only when its gate, source and drain are on one net, and it counted three lvt devices against two. The dummy gates now join their outer strip, so each dummy is on t with all three terminals and LVS drops it. The extracted netlist keeps the two dummies as t-t-t devices, so their gate capacitance loads t, a common-mode node.
+- DRC then failed LU.2 only: the latch nfets and transfer gates lay more than 15 um from a p-tap. A p-tap line under the upper vss shield, between the pair and the latch, brings every nfet within about 5.5 um of a tap.
+- In the first extraction inn had the lower input line, 0.21 um from inp, and read 15.3 fF against inp's 14.3 fF, with 5.1 fF between the two. inn now takes the line nearer the pair and the lines are 0.51 um apart, which gives 13.7 fF on inn and 3.9 fF between them.
+
+Sign-off with `signoff run signoff/comparator.toml -j 2` (SIGNOFF PASS in 24 s): DRC clean, LVS matches 27 devices and 7 ports, wiring_fF = 137.3 fF, and the planted pair-order fault is caught. The schematic column comes from `signoff sim signoff/comparator.toml comp_resolve --corner tt,ss,ff --schematic`:
+
+| Corner | t_resolve_us, extracted | t_resolve_us, schematic | swing_wrong, extracted |
+|---|---|---|---|
+| tt | 4.83 | 4.27 | 0 |
+| ss | 6.52 | 5.81 | 0 |
+| ff | 3.42 | 3.02 | 0 |
+
+The schematic with the old wire loads and nf=1 read 4.55 us at tt. The extracted comparator decides about 13 % slower than the schematic, well inside the 40 us row.
+
+The planted fault `comparator_pair_order` orders the fingers A B B A A B B A. The centroids stay on the axis and LVS still matches, but d1 then takes both row ends and the middle strip, and the end dummies, which join the strip beside them, sit wholly on d1. The extraction gives d1 17.95 fF of wiring against 12.36 fF on d2, on top of d1's larger junction and the dummies' gates. Both decisions at +/-0.49 mV then fall on the same side at tt, ss and ff, so comp_resolve prints no t_resolve_us and comparator_resolve fails.
+
+## Bias layout
+
+The bias is drawn by `layout/bias.tcl` from the kit's own generators (nfet_01v8, pfet_01v8_lvt, pfet_01v8, res_high_po_0p35, cap_mim_m3_1) with the wiring painted by the script. The cell is 119.9 x 34.6 um, and most of it is the resistor array.
+
+- NMOS row, west to east: dummy, four M2, M1, four M2, dummy. Every device is one 2/4 finger of the same generated cell in its own p-tap ring, and neighbours share the ring side between them. All face the same way, source west and drain east, with the gate contact on top. The nine active gates share one met1 line, which is vbn, and M1's drain rises onto it. M2's drains and sources drop on met1 to the vp and vr lines (met2) under the row. The dummies have every terminal on the ring.
+- PMOS row above it: dummy, M4 and M3, M5, dummy, then M6. M4 and M3 are the two fingers of one generated device, mirrored about their shared vdd source. With one finger each that is as far as they can be interleaved, and M5 (the same 1/4 size) on one side and a dummy on the other give both the same neighbours. Sources drop onto the n-tap ring, and a met1 rail over the ring tops carries vdd.
+- Between the rows run the start line and the vbn line, both on met2. vbn is one met2 track from the pin at the west edge to M6's drain, and M3's drain comes straight down on met1 across it onto the NMOS gate line.
+- R1 is one generated array of 26 strips (L = 114 um), turned so that the strips run east to west under the rows. Strips 1 to 24 are joined at alternate ends by met1, from vr at the west end of strip 1 to vss at the west end of strip 24. Strips 0 and 25 are dummies tied to the ring.
+- C1 sits east of the rows, over the resistor array's ring. Its top plate (start) is reached on met4 from a met3 pad 1.34 um from the capm, as capm.11 asks of unrelated met3, and its bottom plate reaches the resistor ring through a met3 tab.
+
+| Port | Layer | Place |
+|---|---|---|
+| vbn | met2 | west edge, on the vbn line |
+| vdd | met1 | rail over the PMOS ring tops |
+| vss | met1 | tie from the east NMOS dummy to the resistor ring |
+
+The ratio M2:M1 rests on nine identical single fingers of one cell in one row, all facing the same way, with M1 at the centroid of M2's eight copies. The extraction gives every one of them 0.58 um2 of drain and source, as in the schematic. No device changed for LVS, and the schematic only lost its wire loads Cw1 to Cw4.
+
+DRC and LVS passed on the first full run. What failed first was the planted fault's own comment. With M6's drain on vp in the schematic and the layout, the extracted bias does not start at tt or ss, but at ff, 70 C leakage starts it and it settles 0.63 ms after the ramp starts, so the row holds there (`signoff sim signoff/bias.toml bias_startup --corner ff` on a patched copy). The fault is caught at tt and ss, and the patch's header now says so. Deleting the wire loads' text lines also moved the schematic hunk, so the patch was made again against the new files.
+
+Figures from `signoff run signoff/bias.toml -j 2` (extracted) and `signoff sim signoff/bias.toml bias_startup --corner C --schematic` (the schematic without its wire loads):
+
+| Corner | t_settle_ms, extracted | t_settle_ms, schematic | tail_na, extracted | tail_na, schematic |
+|---|---|---|---|---|
+| tt | 0.0780 | 0.0747 | 75.00 | 75.00 |
+| ss | 0.0917 | 0.0891 | 59.59 | 59.60 |
+| ff | 0.0733 | 0.0709 | 99.68 | 99.68 |
+
+The extraction holds 89.5 fF of wiring (pex wiring_fF). Per net that is 24.1 fF on vbn, 20.1 fF on vp, 14.9 fF on vr and 14.5 fF on start, against the estimates of 10, 3, 5 and 2 fF that the schematic carried. The drawn wiring slows settling by 3 to 4 % and leaves the currents as they were.
