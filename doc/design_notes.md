@@ -355,3 +355,45 @@ Figures from `signoff run signoff/bias.toml -j 2` (extracted) and `signoff sim s
 | ff | 0.0733 | 0.0709 | 99.68 | 99.68 |
 
 The extraction holds 89.5 fF of wiring (pex wiring_fF). Per net that is 24.1 fF on vbn, 20.1 fF on vp, 14.9 fF on vr and 14.5 fF on start, against the estimates of 10, 3, 5 and 2 fF that the schematic carried. The drawn wiring slows settling by 3 to 4 % and leaves the currents as they were.
+
+## Switch layouts
+
+Both switches are drawn by `layout/bpswitch.tcl` and `layout/tpswitch.tcl` in the same way. Every device comes from Magic's sky130 generator in its own guard ring, with the pfets in one row under the vdd rail and the nfets in one row over the vss rail. Abutting devices share a ring strip, which is their substrate or well tie. A channel between the rows holds one met3 track for each gate net, and strips and gate contacts reach the tracks on met2. Sources tie to their rings on local interconnect or run to the rail on met1.
+
+bpswitch (20.41 x 10.72 um) has eleven columns, each a pfet over an nfet:
+
+- The three pass gates at the west edge (M2/M1 to vin, M4/M3 to vref, M6/M5 to vss). Their gate contacts face the rails, so the two strips of each pass gate join straight across the channel on met1, and each gate reaches its track on met2 over its own device.
+- bot takes the pass gates' west strips and runs on met2 to the west edge. The nfet gates' tracks (sample, sel_ref, sel_gnd) lie below it and the pfet gates' tracks (sample_b, sel_ref_b, sel_gnd_b) above it, so the two gate lines of a column never meet and bot crosses no gate line.
+- The decode to the east: the inverters for sample and bit, then the NOR gate for sel_ref and its inverter, then the NOR gate for sel_gnd and its inverter. The gates of a column join on met1 across the channel. The series strips of each NOR gate's pfets and the shared output strips of its nfets join on met1 over the shared ring.
+
+| Pin | Layer | Place |
+|---|---|---|
+| bot | met2 | west edge, in the channel |
+| vin, vref | met1 | east strips of the first two pass gates, in the channel |
+| sample, bit | met3 | east edge, on their tracks |
+| vdd, vss | met1 | top and bottom rails |
+
+tpswitch (5.06 x 7.50 um at M1 0.84/0.35 and M2 0.42/0.5) has the inverter M3/M4 to the west and the pass gate M2/M1 to the east. Both pass-gate devices start at the same x, so their first strips line up whatever their lengths, and top joins through the channel on one straight met1 line of about 4.5 um. The other strips (vcm) meet on met2 bars. For any nf, even strips carry top and odd strips vcm, and a met1 bar joins the fingers' gate contacts, which the generator leaves apart. The pass gate's gates leave east on met1 and reach their tracks on met2 beyond both devices. No device other than M1 and M2 touches top. W, L and nf of every device stand at the head of the script, so a resize changes those lines and the schematic only. The merge of the resized switch (M1 from 0.42/0.35 to 0.84/0.35, M2 from 0.42/0.35 to 0.42/0.5) changed just those two lines. The script was also built through DRC and LVS at nf = 2, 3 and 4 on scratch copies of the schematic, which were not committed. The pins are top (met1, in the channel), vcm (met2, in the channel), track (met3, west edge), and vdd and vss (met1 rails).
+
+Both schematics lose their estimated wire loads (Cw0 to Cw5 in bpswitch, Cwtop and Cwtrack in tpswitch).
+
+What failed first:
+
+- `magic::gencell` places its device with `getcell`, which will not place a cell on an exact copy of itself. The second of two equal devices made at the same spot was never placed, and the script stopped. Each device is now made at a spot of its own and then moved into its row.
+- `move by` with micron units did not parse its first coordinate (Magic 8.3.629), so devices did not move in x. The scripts move by direction (`move e 1.5um`).
+- The first DRC of bpswitch failed licon.2 in both decks at 12 places. Where devices of different heights share a ring strip, each had drawn its own row of tap contacts along it, spaced by its own height. Every device but the westmost in its row now draws no contacts on its west ring strip.
+- In a trial at W = 2 um and nf = 4, LVS read M2 as W = 1.68 um. Tcl's `expr {$w / $nf}` divided integers, and the generator raised the resulting finger width of 0 to its minimum of 0.42 um. The script now divides in floating point.
+- Before the resize, the extracted switch at the old sizes (both 0.42/0.35) failed the droop row at 0.275 LSB (mean + 3 sigma of 30 samples at ff, 1.1 V, 70 C, against 0.25 LSB), as the droop under mismatch note expects.
+
+Extracted figures, from `signoff run signoff/bpswitch.toml -j 2` and `signoff run signoff/tpswitch.toml -j 2` (both SIGNOFF PASS, in 65 s and 8 min 46 s), with net capacitances summed from `build/extracted/CELL.spice`:
+
+| Figure | bpswitch | tpswitch |
+|---|---|---|
+| DRC (KLayout and Magic) | no violation | no violation |
+| LVS | 22 devices and 7 ports match | 4 devices and 5 ports match |
+| Area | 227.1 um2 | 40.5 um2 |
+| wiring_fF | 50.06 fF | 8.26 fF |
+| Driven or held node | bot 6.79 fF (5 fF was estimated) | top 0.98 fF (5 fF was estimated) |
+| Locked row | dc_codes_typical 0 codes at tt | top_plate_droop 0.0064 LSB (mean + 3 sigma of 30 samples at ff, 1.1 V) |
+
+The 30 droop samples read 0.0011 to 0.0053 LSB, with a mean of 0.0030 LSB and a sigma of 0.0011 LSB. `signoff sim signoff/tpswitch.toml droop --corner ff --at vdd=1.1 --samples 0` reads 0.00323 LSB at the nominal draw on the extracted switch and the same with `--schematic`. adc_dc at tt returns all eight codes on the extracted bpswitch, with top_last_mv at -0.4532 mV against -0.4531 mV on the schematic (`signoff sim signoff/bpswitch.toml adc_dc --corner tt`, with and without `--schematic`).
