@@ -277,7 +277,5 @@ foreach name {sample bit} index {4 5} {
 pin vdd metal1 $rail_west [expr {$p_top - 0.115}] [expr {$rail_west + 0.23}] [expr {$p_top + 0.115}] 6
 pin vss metal1 $rail_west -0.115 [expr {$rail_west + 0.23}] 0.115 7
 
-puts [format "bpswitch %.2f x %.2f um" [expr {$rail_east - $rail_west}] [expr {$p_top + 0.23}]]
-
 gds write bpswitch
 quit -noprompt

@@ -233,7 +233,5 @@ pin track metal3 -0.115 [expr {$level(track) - 0.17}] 0.225 [expr {$level(track)
 pin vdd metal1 -0.115 [expr {$p_top - 0.115}] 0.115 [expr {$p_top + 0.115}] 4
 pin vss metal1 -0.115 -0.115 0.115 0.115 5
 
-puts [format "tpswitch %.2f x %.2f um" [expr {$gate_x + 0.3}] [expr {$p_top + 0.23}]]
-
 gds write tpswitch
 quit -noprompt

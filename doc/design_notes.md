@@ -360,7 +360,7 @@ The extraction holds 89.5 fF of wiring (pex wiring_fF). Per net that is 24.1 fF 
 
 Both switches are drawn by `layout/bpswitch.tcl` and `layout/tpswitch.tcl` in the same way. Every device comes from Magic's sky130 generator in its own guard ring, with the pfets in one row under the vdd rail and the nfets in one row over the vss rail. Abutting devices share a ring strip, which is their substrate or well tie. A channel between the rows holds one met3 track for each gate net, and strips and gate contacts reach the tracks on met2. Sources tie to their rings on local interconnect or run to the rail on met1.
 
-bpswitch (20.41 x 10.72 um) has eleven columns, each a pfet over an nfet:
+bpswitch (20.71 x 10.97 um) has eleven columns, each a pfet over an nfet:
 
 - The three pass gates at the west edge (M2/M1 to vin, M4/M3 to vref, M6/M5 to vss). Their gate contacts face the rails, so the two strips of each pass gate join straight across the channel on met1, and each gate reaches its track on met2 over its own device.
 - bot takes the pass gates' west strips and runs on met2 to the west edge. The nfet gates' tracks (sample, sel_ref, sel_gnd) lie below it and the pfet gates' tracks (sample_b, sel_ref_b, sel_gnd_b) above it, so the two gate lines of a column never meet and bot crosses no gate line.
@@ -373,7 +373,7 @@ bpswitch (20.41 x 10.72 um) has eleven columns, each a pfet over an nfet:
 | sample, bit | met3 | east edge, on their tracks |
 | vdd, vss | met1 | top and bottom rails |
 
-tpswitch (5.06 x 7.50 um at M1 0.84/0.35 and M2 0.42/0.5) has the inverter M3/M4 to the west and the pass gate M2/M1 to the east. Both pass-gate devices start at the same x, so their first strips line up whatever their lengths, and top joins through the channel on one straight met1 line of about 4.5 um. The other strips (vcm) meet on met2 bars. For any nf, even strips carry top and odd strips vcm, and a met1 bar joins the fingers' gate contacts, which the generator leaves apart. The pass gate's gates leave east on met1 and reach their tracks on met2 beyond both devices. No device other than M1 and M2 touches top. W, L and nf of every device stand at the head of the script, so a resize changes those lines and the schematic only. The merge of the resized switch (M1 from 0.42/0.35 to 0.84/0.35, M2 from 0.42/0.35 to 0.42/0.5) changed just those two lines. The script was also built through DRC and LVS at nf = 2, 3 and 4 on scratch copies of the schematic, which were not committed. The pins are top (met1, in the channel), vcm (met2, in the channel), track (met3, west edge), and vdd and vss (met1 rails).
+tpswitch (5.23 x 7.75 um at M1 0.84/0.35 and M2 0.42/0.5) has the inverter M3/M4 to the west and the pass gate M2/M1 to the east. Both pass-gate devices start at the same x, so their first strips line up whatever their lengths, and top joins through the channel on one straight met1 line of 5 um. The other strips (vcm) meet on met2 bars. For any nf, even strips carry top and odd strips vcm, and a met1 bar joins the fingers' gate contacts, which the generator leaves apart. The pass gate's gates leave east on met1 and reach their tracks on met2 beyond both devices. No device other than M1 and M2 touches top. W, L and nf of every device stand at the head of the script, so a resize changes those lines and the schematic only. The merge of the resized switch (M1 from 0.42/0.35 to 0.84/0.35, M2 from 0.42/0.35 to 0.42/0.5) changed just those two lines. The script was also built through DRC and LVS at nf = 2, 3 and 4 on scratch copies of the schematic, which were not committed. The pins are top (met1, in the channel), vcm (met2, in the channel), track (met3, west edge), and vdd and vss (met1 rails).
 
 Both schematics lose their estimated wire loads (Cw0 to Cw5 in bpswitch, Cwtop and Cwtrack in tpswitch).
 
