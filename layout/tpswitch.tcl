@@ -17,7 +17,8 @@ set model(M4) nfet_01v8
 # in its own guard ring and abutting its neighbour. Both pass-gate devices start at the same x,
 # so their first strips, which carry top, line up and join straight across the channel. The
 # other strips carry vcm on met2. The pass gate's gates leave to the east and reach their tracks
-# on met2 outside the devices, so nothing but the two channels and one met1 line touches top.
+# on met2 outside the devices, so top carries nothing but the pass gate's own strips and the
+# met1 that joins them.
 set track_pitch 0.64
 set track_width 0.34
 set line_width 0.2         ;# met2
@@ -153,7 +154,7 @@ proc horizontal {layer x1 x2 y width} {
     paint_box $layer [expr {$x1 - $width / 2.0}] [expr {$y - $width / 2.0}] [expr {$x2 + $width / 2.0}] [expr {$y + $width / 2.0}]
 }
 
-# The fingers' gate contacts are separate pads; one met1 bar joins them
+# The generator leaves each finger's gate contact apart, so one met1 bar joins them
 proc gate_bar {name} {
     set strips [get $name strips]
     horizontal metal1 [expr {[lindex $strips 0] + 0.17}] [expr {[lindex $strips end] - 0.17}] [get $name pad] 0.23
