@@ -385,7 +385,7 @@ What failed first:
 - In a trial at W = 2 um and nf = 4, LVS read M2 as W = 1.68 um. Tcl's `expr {$w / $nf}` divided integers, and the generator raised the resulting finger width of 0 to its minimum of 0.42 um. The script now divides in floating point.
 - Before the resize, the extracted switch at the old sizes (both 0.42/0.35) failed the droop row at 0.275 LSB (mean + 3 sigma of 30 samples at ff, 1.1 V, 70 C, against 0.25 LSB), as the droop under mismatch note expects.
 
-Extracted figures, from `signoff run signoff/bpswitch.toml -j 2` and `signoff run signoff/tpswitch.toml -j 2` (both SIGNOFF PASS, in 65 s and 8 min 46 s), with net capacitances summed from `build/extracted/CELL.spice`:
+Extracted figures, from `signoff run signoff/bpswitch.toml -j 2` and `signoff run signoff/tpswitch.toml -j 2` (both SIGNOFF PASS, in 69 s and 9 min 15 s), with net capacitances summed from `build/extracted/CELL.spice`:
 
 | Figure | bpswitch | tpswitch |
 |---|---|---|
