@@ -7,7 +7,7 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists layout check test signoff adc crossings model-mismatch datasheet clean
+.PHONY: all netlists layout layout-plots check test signoff adc crossings model-mismatch datasheet clean
 
 all: netlists layout logic
 
@@ -30,6 +30,11 @@ build/layout/%.gds: layout/%.tcl
 	cd build/layout && $(MAGIC) $(CURDIR)/$< < /dev/null > $*.log 2>&1 || { cat $*.log; exit 1; }
 	@test -s $@ || { cat build/layout/$*.log; echo "magic wrote no $@"; exit 1; }
 	@sed -n '/from command line/,/Generating output/{//!p}' build/layout/$*.log
+
+# LAYOUT PICTURES
+# Outside CI, after make layout. The pictures in doc/ are committed.
+layout-plots: layout
+	@for cell in $(DRAWN); do klayout -zz -rd cell=$$cell -r doc/layout_plot.py || exit 1; done
 
 # MAIN JOB
 adc: all

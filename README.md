@@ -62,7 +62,7 @@ The datasheet (`doc/datasheet.md`) gives every row with its corner and margin, t
 | `make datasheet` | Outside CI, after `signoff run signoff/lastbit.toml`: the datasheet's plots from the run folders (needs matplotlib) |
 | `make check` | The test command: the build, pytest, `signoff run` on each configuration in `signoff/`, then the open items in `signoff/pending` |
 
-`.ci/run` installs what the test command uses and calls `make check`. After `make layout`, `klayout -zz -r doc/CELL_layout.py` remakes each layout picture in `doc/` (`doc/switch_layout.py` makes both switches').
+`.ci/run` installs what the test command uses and calls `make check`. `make layout-plots` remakes the layout pictures in `doc/` with KLayout (`doc/layout_plot.py`), outside CI.
 
 ## Tools
 
@@ -94,7 +94,7 @@ The datasheet (`doc/datasheet.md`) gives every row with its corner and margin, t
 | `signoff/` | The sign-off configurations (`lastbit.toml` for the ADC, and one for each drawn leaf: `capdac.toml`, `comparator.toml`, `tpswitch.toml`, `bpswitch.toml`, `bias.toml`), the locked limits and the open items. `crossings/corners.toml` adds the crossings and is run only by `make crossings` |
 | `tests/` | pytest tests, test inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `layout/` | One Magic script for each leaf: `capdac.tcl`, `comparator.tcl`, `tpswitch.tcl`, `bpswitch.tcl`, `bias.tcl` |
-| `doc/` | The datasheet with its plots and `datasheet_plots.py`, which makes them, the design review, the design notes, the crossings, and the layout pictures with the KLayout scripts that make them |
+| `doc/` | The datasheet with its plots and `datasheet_plots.py`, which makes them, the design review, the design notes, the crossings, and the layout pictures with `layout_plot.py`, which makes them |
 
 ## Capacitor array layout
 
