@@ -389,7 +389,7 @@ What failed first:
 - In a trial at W = 2 um and nf = 4, LVS read M2 as W = 1.68 um. Tcl's `expr {$w / $nf}` divided integers, and the generator raised the resulting finger width of 0 to its minimum of 0.42 um. The script now divides in floating point.
 - Before the resize, the extracted switch at the old sizes (both 0.42/0.35) failed the droop row at 0.275 LSB (mean + 3 sigma of 30 samples at ff, 1.1 V, 70 C, against 0.25 LSB), as the droop under mismatch note expects.
 
-Extracted figures, from `signoff run signoff/bpswitch.toml -j 2` and `signoff run signoff/tpswitch.toml -j 2` (both SIGNOFF PASS, in 69 s and 9 min 15 s), with net capacitances summed from `build/extracted/CELL.spice`:
+Extracted figures, from `signoff run signoff/bpswitch.toml -j 2` and `signoff run signoff/tpswitch.toml -j 2` (both SIGNOFF PASS, in 67 s and 9 min 58 s), with net capacitances summed from `build/extracted/CELL.spice`:
 
 | Figure | bpswitch | tpswitch |
 |---|---|---|
@@ -398,6 +398,6 @@ Extracted figures, from `signoff run signoff/bpswitch.toml -j 2` and `signoff ru
 | Area | 227.1 um2 | 40.5 um2 |
 | wiring_fF | 50.06 fF | 8.26 fF |
 | Driven or held node | bot 6.79 fF (5 fF was estimated) | top 0.98 fF (5 fF was estimated) |
-| Locked row | dc_codes_typical 0 codes at tt | top_plate_droop 0.0064 LSB (mean + 3 sigma of 30 samples at ff, 1.1 V) |
+| Locked row | dc_codes_typical 0 codes at tt | top_plate_droop 0.0061 LSB (mean + 3 sigma of 30 samples at ff, 1.1 V) |
 
-The 30 droop samples read 0.0011 to 0.0053 LSB, with a mean of 0.0030 LSB and a sigma of 0.0011 LSB. `signoff sim signoff/tpswitch.toml droop --corner ff --at vdd=1.1 --samples 0` reads 0.00323 LSB at the nominal draw on the extracted switch and the same with `--schematic`. adc_dc at tt returns all eight codes on the extracted bpswitch, with top_last_mv at -0.4532 mV against -0.4531 mV on the schematic (`signoff sim signoff/bpswitch.toml adc_dc --corner tt`, with and without `--schematic`).
+The 30 droop samples read 0.0013 to 0.0051 LSB, with a mean of 0.0030 LSB and a sigma of 0.0010 LSB. `signoff sim signoff/tpswitch.toml droop --corner ff --at vdd=1.1 --samples 0` reads 0.00312 LSB at the nominal draw on the extracted switch and 0.00311 LSB with `--schematic`. adc_dc at tt returns all eight codes on the extracted bpswitch, with top_last_mv at -0.4523 mV against -0.4529 mV on the schematic (`signoff sim signoff/bpswitch.toml adc_dc --corner tt`, with and without `--schematic`).
