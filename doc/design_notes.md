@@ -1,6 +1,6 @@
 # Design notes
 
-Figures come from `signoff sim` unless a note names another run. Until the array was drawn they are from the schematic (xschem netlists with estimated wire loads), and from then on from the extracted array with the other blocks as schematics.
+Figures come from `signoff sim` unless a note names another run. Until the array was drawn they are from the schematic (xschem netlists with estimated wire loads), from then on from the extracted array with the other blocks as schematics, and once every leaf was drawn from all five extractions, except where a note names the schematic.
 
 ## Comparator hysteresis from the SR latch on the latch nodes
 
