@@ -29,7 +29,7 @@ build/layout/%.gds: layout/%.tcl
 	@mkdir -p build/layout; rm -f $@ build/layout/$*.mag
 	cd build/layout && $(MAGIC) $(CURDIR)/$< < /dev/null > $*.log 2>&1 || { cat $*.log; exit 1; }
 	@test -s $@ || { cat build/layout/$*.log; echo "magic wrote no $@"; exit 1; }
-	@sed -n '/from command line/,/Generating output/{//!p}' build/layout/$*.log | grep -v '^Diagnostic: Device bounding box'
+	@sed -n '/from command line/,/Generating output/{//!{/^Diagnostic: Device bounding box/!p}}' build/layout/$*.log
 
 # LAYOUT PICTURES
 # Outside CI, after make layout. The pictures in doc/ are committed.
