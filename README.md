@@ -16,23 +16,23 @@ The comparator's second input floats on a second capdac, sampled from vcm by a s
 
 ## Results
 
-`signoff run` ends SIGNOFF PASS on both configurations, `signoff/capdac.toml` (the drawn array) and `signoff/lastbit.toml` (the ADC), in the clean-clone CI run recorded below. Every row of the specification and of our own is met. The one open item in `signoff/pending` is a change that the benches need before the comparator is drawn. The capacitor array is drawn and extracted (capacitance only), and both arrays of adc_analog are that extracted netlist in every bench. The switches, comparator and bias are schematics, and the logic runs as RTL through d_cosim, or as kit cells in the power bench. DNL and INL come from the real-number model, characterised at each corner inside the same run.
+`signoff run` ends SIGNOFF PASS on all six configurations in the clean-clone CI run recorded below: `signoff/lastbit.toml` (the ADC) and one for each drawn leaf (`capdac`, `comparator`, `tpswitch`, `bpswitch`, `bias`). Every row of the specification and of our own is met, and `signoff/pending` holds no open item. Every leaf is drawn and extracted (capacitance only), and every transistor bench simulates the five extractions inside the hand-written adc_analog. The logic runs as RTL through d_cosim, or as kit cells from their SPICE netlists in the power bench. DNL and INL come from the real-number model, characterised at each corner inside the same run.
 
 | Row (the specification's limit) | Result | From |
 |---|---|---|
-| Codes wrong at eight code centres, typical (0) | 0 | transistors, extracted array |
-| Largest error after mean removal, every corner and 5 mismatch seeds a corner (2 LSB) | 0.625 LSB (tt, seed 4) | transistors, extracted array |
-| Comparator resolves +/-0.49 mV (40 us) | 6.0 us (ss) | schematic |
-| Comparator offset at 3 sigma, 30 seeds (6 mV) | -3.61 / +3.45 mV | schematic comparator in a conversion's first cycles |
-| Top-plate droop over one conversion, ff, 70 C (0.25 LSB) | 0.0026 LSB, and 0.113 LSB at 1.1 V | extracted array |
-| Bias within 5 % after a 100 us supply ramp (2 ms) | 0.090 ms (ss) | schematic |
-| Total power, typical, 1 kS/s (500 nW, stretch 250 nW) | 126.4 nW | transistors, logic as kit cells |
+| Codes wrong at eight code centres, typical (0) | 0 | transistors, extracted leaves |
+| Largest error after mean removal, every corner and 5 mismatch seeds a corner (2 LSB) | 0.875 LSB (ss, seed 3) | transistors, extracted leaves |
+| Comparator resolves +/-0.49 mV (40 us) | 6.53 us (ss) | extracted comparator |
+| Comparator offset at 3 sigma, 30 seeds (6 mV) | -3.15 / +3.20 mV | extracted comparator in a conversion's first cycles |
+| Top-plate droop over one conversion, ff, 70 C (0.25 LSB) | 0.0033 LSB, and 0.0061 LSB at 1.1 V as mean + 3 sigma of 30 seeds | extracted leaves |
+| Bias within 5 % after a 100 us supply ramp (2 ms) | 0.091 ms (ss) | extracted bias |
+| Total power, typical, 1 kS/s (500 nW, stretch 250 nW) | 126.8 nW | extracted leaves, logic as kit cells |
 | DNL, code-density ramp (0.5 LSB) | 0.14 LSB (ff) | model |
-| INL, code-density ramp (stretch 0.25 LSB) | 0.15 LSB (ff) | model |
+| INL, code-density ramp (stretch 0.25 LSB) | 0.14 LSB (ff) | model |
 | Model against transistors, codes of the eight inputs (1 LSB) | 0 LSB at every corner | model and transistors |
 | Logic bench, reset test, routing, setup and hold slack | 0 failures, 0 unknowns, 0 violations, 49993 ns and 0.209 ns | RTL, routed logic |
 
-The datasheet (`doc/datasheet.md`) gives every row with its corner and margin, the rows of our own, the offset under mismatch, the droop over the supply range, the model's parameters, the array's weights, the noise estimate and the curves.
+The datasheet (`doc/datasheet.md`) gives every row with its corner and margin, the rows of our own, the offset and the droop under mismatch, the model's parameters, the array's weights, the noise estimate and the curves.
 
 ## Changes from the published design
 
@@ -96,7 +96,19 @@ The datasheet (`doc/datasheet.md`) gives every row with its corner and margin, t
 | `layout/` | One Magic script for each leaf: `capdac.tcl`, `comparator.tcl`, `tpswitch.tcl`, `bpswitch.tcl`, `bias.tcl` |
 | `doc/` | The datasheet with its plots and `datasheet_plots.py`, which makes them, the design review, the design notes, the crossings, and the layout pictures with `layout_plot.py`, which makes them |
 
-## Capacitor array layout
+## Layout
+
+Every leaf is drawn by a short Magic script of its own in `layout/`, which places the PDK's own devices (through Magic's device generators, or as painted MIM units in the array) and paints the wiring itself. Each has a configuration of kind analog in `signoff/` with DRC, LVS and its rows on its extracted netlist, and `signoff/lastbit.toml` simulates all five extractions inside the hand-written adc_analog. Extraction is of capacitance only. The wiring figures below are pex's from the CI run, and the sizes are the scripts' own.
+
+| Leaf | Size | Wiring (pex) | Row of its own configuration |
+|---|---|---|---|
+| capdac | 105.5 x 69.6 um | 665.7 fF | top_plate_droop at ff |
+| comparator | 48.0 x 27.0 um | 137.3 fF | comparator_resolve at tt, ss, ff |
+| tpswitch | 5.2 x 7.8 um | 8.3 fF | top_plate_droop at ff, 1.1 V, 30 samples, mean + 3 sigma |
+| bpswitch | 20.7 x 11.0 um | 50.1 fF | dc_codes_typical at tt |
+| bias | 119.9 x 34.6 um | 103.2 fF | bias_startup at tt, ss, ff |
+
+### Capacitor array
 
 ![Capacitor array](doc/capdac_layout.png)
 
@@ -104,35 +116,59 @@ The datasheet (`doc/datasheet.md`) gives every row with its corner and margin, t
 
 Columns pair up around a channel of met2 lines, one line for each net in the pair, and each unit's met3 bottom plate reaches its line through a tab and via2. The lines run south to one met3 bus for each port, where the pins are. The top plate's met4 straps run only over the columns and join north of the array, so no top-plate metal crosses a bit line. Magic's capm.11 spacing (1.34 um from capm to any other met3) sets the row pitch of 3.48 um. The reference array of the comparator's other input is the same cell.
 
+### Comparator
+
+![Comparator](doc/comparator_layout.png)
+
+The cell is mirrored about the vertical axis through the input pair. The pair is one row of ten 3/4 um nfet_01v8_lvt fingers ordered D A A B B B B A A D, so each drain is two inner strips shared by two fingers of one device, the tail takes the strips between, and both devices share one centroid. The three tail devices sit in a row below it. d1 and d2, x1 and x2, and out and outb are drawn as mirror images, and the two extracted drains differ by 0.02 fF. inp and inn are met1 lines of equal length below the pair, kept away from strobe and the latch nodes. The latch, transfer gates, precharge devices and output latch lie above the pair, nfets under pfets around a channel of met2 tracks.
+
+### Switches
+
+![Top-plate switch](doc/tpswitch_layout.png) ![Bottom-plate switch](doc/bpswitch_layout.png)
+
+Both switches put their pfets in one row under the vdd rail and their nfets in one row over the vss rail, with a channel of met3 gate tracks between. In tpswitch the pass gate M1/M2 sits east of its inverter, and top is one 5 um met1 line that touches only M1 and M2. In bpswitch the three pass gates stand at the west edge, where bot leaves on met2, and the decode follows to the east.
+
+### Bias
+
+![Bias](doc/bias_layout.png)
+
+M1 sits in the middle of M2's eight copies in one row of identical 2/4 um fingers with a dummy at each end. The PMOS mirror above it is one diffusion of 0.5/4 um fingers ordered D M4 M3 M3 M4 D. R1's 24 strips run side by side under the rows with a dummy strip at each end, and the start-up capacitor sits apart to the east. vbn leaves on one met2 line at the west edge.
+
 ## CI
 
-The figures above come from one run of `.ci/run` in a clean clone beside the shared folder, with an empty HOME and CI=true, on the 8-core machine of 2026-12-25, on commit 043b972. The commit after it changes only this section. The run took 13 min 12 s and exited 0. `signoff/capdac.toml` and `signoff/lastbit.toml` both ended SIGNOFF PASS, and `signoff/pending` holds the one open item named above. The power bench took 10.1 minutes in that run and set its wall time. Two earlier runs printed the same figures: one on f86c160 (the same design with an extra parameter copy in the droop deck), in 12 min 1 s with power at 8.6 minutes, and one on da1a496 (before the documents were finished), in 20 min 13 s with power at 14.3 minutes. `make datasheet` on the f86c160 run remade every plot in `doc/` byte for byte. The processes' own CPU time was 56 and 61 minutes in the last two runs, while their summed wall times were 109 and 61 core-minutes. So the machine's share of the cores varies from run to run, and a single run's minutes are only a rough guide. All five planted faults were caught:
+The figures above come from one run of `.ci/run` in a clean clone beside the shared folder, with an empty HOME and CI=true, on the 8-core machine of 2026-12-25, on commit 940c82a. The commits after it change only the documents. The run took 20 min 56 s and exited 0. All six configurations ended SIGNOFF PASS, and `signoff/pending` holds no open item. All six planted faults were caught:
 
-| Fault | Caught by |
-|---|---|
-| The bias start-up's kick device drains into the mirror gate line | bias_startup gives no settling time at tt and ss |
-| One unit of bit 6 wired to bit 5 in the layout script | LVS |
-| dac5 and dac4 exchanged between the adc_analog pins and their bottom-plate switches | dnl through the model (15.9 LSB), whose weights are taken through those pins |
-| The characterisation takes the array's own 48 fF for the whole top-plate parasitic | model_residue (0.58 LSB), while the codes of all 14 inputs still agree |
-| The SAR stores the MSB from the inverted comparator output | logic_bench (15764 failures) |
+| Fault | Configuration | Caught by |
+|---|---|---|
+| The bias start-up's kick device drains into the mirror gate line, in the schematic and the layout alike | bias | bias_startup gives no settling time at tt and ss |
+| One unit of bit 6 wired to bit 5 in the layout script | capdac | LVS |
+| The input pair's fingers ordered A B B A A B B A in the layout script, so d1 takes both row ends | comparator | comparator_resolve gives no time at any corner, both decisions falling on one side |
+| dac5 and dac4 exchanged between the adc_analog pins and their bottom-plate switches | lastbit | dnl through the model (15.96 LSB), whose weights are taken through those pins |
+| The characterisation takes the array's own 48 fF for the whole top-plate parasitic | lastbit | model_residue (0.62 LSB), while the codes of all 14 inputs still agree |
+| The SAR stores the MSB from the inverted comparator output | lastbit | logic_bench (15764 failures) |
 
 ### Budget
 
-Each run takes one core. signoff starts the runs in the order of the rows, with power first, eight at a time, and runs the faults after the rows. The configurations run one after another. The times come from the CI run on 043b972. Each is taken from the first to the last file written in its run folder.
+Each run takes one core. signoff starts the runs in the order of the rows, with power first, eight at a time, and runs the faults after the rows. The configurations run one after another, in the order of their file names. The times come from the CI run on 940c82a. Each run is timed from the first to the last file written in its run folder, links left out.
 
 | Run | Runs | Minutes a run | Core-minutes |
 |---|---|---|---|
-| power, tt | 1 | 10.1 | 10.1 |
-| adc_dc, tt, ss and ff, and 5 seeds at each | 18 | 0.9 to 1.0 | 16.3 |
-| model_match, tt, ss and ff, and 3 seeds at tt | 6 | 2.5 to 2.8 | 16.2 |
-| comp_offset, 30 seeds at tt | 30 | 0.17 to 0.23 | 6.0 |
-| model_linearity, tt, ss and ff | 3 | 1.4 | 4.1 |
-| droop, ff at 1.3 and 1.1 V | 2 | 0.5 | 1.0 |
-| logic_flow | 1 | 1.1 | 1.1 |
-| weights, comp_resolve and bias_startup at three corners, logic_bench | 10 | under 0.15 | 0.5 |
-| **`signoff/lastbit.toml`, rows** | 71 | | 55.3 core-minutes, 10.1 min wall |
-| Faults: model_parasitic_array_only (model_match at tt), dac_bit_swap (model_linearity at three corners), bias_kick_drain (bias_startup at three corners), logic_polarity (logic_bench) | 8 | 0.01 to 2.4 | 6.0 core-minutes, 2.4 min wall |
-| **`signoff/capdac.toml`** (DRC, LVS, extraction, droop at ff, layout fault) and the build with pytest | | | 0.7 min wall |
-| **Whole run** | | | 13 min 12 s |
+| Build and pytest | | | 0.2 min wall |
+| **`signoff/bias.toml`** (DRC, LVS, extraction, bias_startup at three corners, bias fault) | 6 | under 0.05 | 0.2 min wall |
+| **`signoff/bpswitch.toml`** (adc_dc at tt) | 1 | 1.1 | 1.1 min wall |
+| **`signoff/capdac.toml`** (droop at ff, layout fault) | 1 | 0.6 | 0.7 min wall |
+| **`signoff/comparator.toml`** (comp_resolve at three corners, layout fault) | 6 | 0.1 | 0.3 min wall |
+| power, tt | 1 | 10.8 | 10.8 |
+| adc_dc, tt, ss and ff, and 5 seeds at each | 18 | 1.2 to 1.6 | 24.9 |
+| model_match, tt, ss and ff, and 3 seeds at tt | 6 | 4.0 to 4.5 | 25.6 |
+| comp_offset, 30 seeds at tt | 30 | 0.24 to 0.40 | 9.6 |
+| model_linearity, tt, ss and ff | 3 | 2.1 to 2.2 | 6.5 |
+| droop, ff at 1.3 and 1.1 V | 2 | 0.7 to 0.8 | 1.5 |
+| logic_flow | 1 | 1.3 | 1.3 |
+| weights, comp_resolve and bias_startup at three corners, logic_bench | 10 | under 0.2 | 0.8 |
+| **`signoff/lastbit.toml`, rows** | 71 | | 81.0 core-minutes, 11.7 min wall |
+| lastbit faults: model_parasitic_array_only (model_match at tt), dac_bit_swap (model_linearity at three corners), logic_polarity (logic_bench) | 5 | 0.01 to 4.4 | 4.4 min wall |
+| **`signoff/tpswitch.toml`** (droop at ff, 1.1 V, 30 seeds) | 30 | 0.56 to 0.69 | 18.4 core-minutes, 2.5 min wall |
+| **Whole run** | | | 20 min 56 s |
 
-The rows other than power ended 7.5 minutes in, so the power bench stays the long pole, with 2.6 minutes to spare. In the f86c160 run the same rows took 102.4 core-minutes. At those two runs' core-minutes, a 2-core machine would take about 31 to 55 minutes.
+In lastbit the power bench ended 10.8 minutes in and the other rows 11.7 minutes in, so the rows, not power, now set its wall time. With every leaf extracted, an adc_dc run takes about 1.4 minutes against 1.0 and a model_match run about 4.2 against 2.7 in the release before, and the rows grew from 55 to 81 core-minutes. An adc_dc run at tt on the same netlists took 1.2 minutes beside two other simulations, so part of the rest is the share of the cores. At these core-minutes, a 2-core machine would take about 60 minutes.

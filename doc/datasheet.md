@@ -1,6 +1,6 @@
 # lastbit datasheet
 
-lastbit is an 8-bit, 1 kS/s charge-redistribution SAR ADC for the sensing channel of an implantable cardiac monitor, in SKY130. It converts 0 to 250 mV against a 250 mV reference from one 10 kHz clock, runs from 1.1 to 1.3 V over 0 to 70 C, and draws about 126 nW at 1.2 V and 27 C. A binary-weighted array of 256 MIM units samples the input on its bottom plates and is its own DAC. One latched comparator decides each bit against a second, equal array held at vcm, and the conversion logic is synthesised on sky130_fd_sc_hd.
+lastbit is an 8-bit, 1 kS/s charge-redistribution SAR ADC for the sensing channel of an implantable cardiac monitor, in SKY130. It converts 0 to 250 mV against a 250 mV reference from one 10 kHz clock, runs from 1.1 to 1.3 V over 0 to 70 C, and draws about 127 nW at 1.2 V and 27 C. A binary-weighted array of 256 MIM units samples the input on its bottom plates and is its own DAC. One latched comparator decides each bit against a second, equal array held at vcm, and the conversion logic is synthesised on sky130_fd_sc_hd.
 
 ## Pins
 
@@ -30,73 +30,77 @@ After rst_n rises, the second rising clock edge frees the logic in cycle 9, and 
 
 ## Specification
 
-Every figure on this page, except where it names another command, comes from the clean-clone run of `.ci/run` that the README records under CI. Each row is judged by `signoff run signoff/lastbit.toml` at three corners: tt (1.2 V, 27 C), ss (1.1 V, 0 C, res and cap high) and ff (1.3 V, 70 C, res and cap low). Rows on transistors simulate the extracted capacitor array with the switches, comparator and bias as schematics. Model rows run the real-number model with parameters taken from those blocks at the same corner and seed.
+Every figure on this page, except where it names another command, comes from the clean-clone run of `.ci/run` that the README records under CI. Each row is judged by `signoff run signoff/lastbit.toml` at three corners: tt (1.2 V, 27 C), ss (1.1 V, 0 C, res and cap high) and ff (1.3 V, 70 C, res and cap low). Rows on transistors simulate all five leaves as drawn and extracted (capacitance only) inside the hand-written adc_analog. Model rows run the real-number model with parameters taken from those blocks at the same corner and seed.
 
 | Row | Limit | Result | Worst at | Margin | From |
 |---|---|---|---|---|---|
-| Codes wrong at eight code centres (16 to 240 with 127/128), typical | 0 | 0 | tt | exact | transistors, extracted array |
-| Largest error after mean removal, every corner | 2 LSB | 0 LSB | tt, ss, ff | 2 LSB | transistors, extracted array |
-| The same under mismatch, 5 seeds a corner | 2 LSB | 0.625 LSB | tt, seed 4 (0.5 LSB at ss, seed 4) | 1.375 LSB | transistors, extracted array |
-| Comparator resolves +/-0.49 mV after the strobe | 40 us | 6.0 us | ss (4.6 us tt, 3.3 us ff) | 34.0 us | schematic, inputs held on the extracted array |
-| Comparator offset at 3 sigma, 30 seeds, at the MSB decision of a conversion | +/-6 mV | -3.61 / +3.45 mV | tt | 2.39 mV | schematic comparator in adc_analog, extracted array |
-| Top-plate droop over one conversion, 70 C | 0.25 LSB | 0.0026 LSB | ff | 0.247 LSB | extracted array with the schematic switch and comparator |
-| Bias within 5 % after a 100 us supply ramp | 2 ms | 0.090 ms | ss (0.075 tt, 0.071 ff) | 1.91 ms | schematic |
-| Total power at 1.2 V, 27 C, 1 kS/s, logic as kit cells | 500 nW (stretch 250 nW) | 126.4 nW | tt | 374 nW (stretch 124 nW) | transistors, extracted array |
-| DNL from a code-density ramp | 0.5 LSB | 0.14 LSB | ff (0.11 tt, 0.10 ss) | 0.36 LSB | model |
-| INL from a code-density ramp, stretch | 0.25 LSB | 0.15 LSB | ff (0.11 tt, 0.11 ss) | 0.10 LSB | model |
-| Model against transistors, codes of the eight inputs | 1 LSB | 0 LSB | tt, ss, ff | 1 LSB | model and transistors, extracted array |
+| Codes wrong at eight code centres (16 to 240 with 127/128), typical | 0 | 0 | tt | exact | transistors, extracted leaves |
+| Largest error after mean removal, every corner | 2 LSB | 0 LSB | tt, ss, ff | 2 LSB | transistors, extracted leaves |
+| The same under mismatch, 5 seeds a corner | 2 LSB | 0.875 LSB | ss, seed 3 (0 LSB in every other seed) | 1.125 LSB | transistors, extracted leaves |
+| Comparator resolves +/-0.49 mV after the strobe | 40 us | 6.53 us | ss (4.85 us tt, 3.47 us ff) | 33.5 us | extracted comparator, inputs held on the extracted arrays and switches |
+| Comparator offset at 3 sigma, 30 seeds, at the MSB decision of a conversion | +/-6 mV | -3.15 / +3.20 mV | tt | 2.80 mV | extracted comparator in adc_analog |
+| Top-plate droop over one conversion, 70 C | 0.25 LSB | 0.0033 LSB | ff | 0.247 LSB | extracted leaves |
+| Bias within 5 % after a 100 us supply ramp | 2 ms | 0.091 ms | ss (0.077 tt, 0.070 ff) | 1.91 ms | extracted bias |
+| Total power at 1.2 V, 27 C, 1 kS/s, logic as kit cells | 500 nW (stretch 250 nW) | 126.8 nW | tt | 373 nW (stretch 123 nW) | extracted leaves, logic from the kit cells' SPICE |
+| DNL from a code-density ramp | 0.5 LSB | 0.14 LSB | ff (0.13 tt, 0.12 ss) | 0.36 LSB | model |
+| INL from a code-density ramp, stretch | 0.25 LSB | 0.14 LSB | ff (0.13 tt, 0.12 ss) | 0.11 LSB | model |
+| Model against transistors, codes of the eight inputs | 1 LSB | 0 LSB | tt, ss, ff | 1 LSB | model and transistors, extracted leaves |
 | Logic bench failures | 0 | 0 (468 conversions) | | | RTL around the model, Icarus |
 | Unknown outputs after reset | 0 | 0 | | | RTL, Icarus |
 | Routing violations | 0 | 0 | | | stock OpenROAD flow, sky130hd |
 | Worst setup slack, 5 % derate | 0 ns | 49993 ns | slow Liberty | 49993 ns | routed logic, OpenSTA |
 | Worst hold slack, 5 % derate | 0 ns | 0.209 ns | fast Liberty | 0.209 ns | routed logic, OpenSTA |
-| Wrong decisions with the top plate at vcm -/+ 0.12 V (ours) | 0 | 0 | tt, ss, ff | | schematic, inputs held on the extracted array |
-| Top-plate droop at ff, 1.1 V, 70 C (ours) | 0.25 LSB | 0.113 LSB | ff, 1.1 V | 0.137 LSB | extracted array with the schematic switch and comparator |
-| Top-plate capacitance besides the bottom plates (ours) | 250 fF | 221 fF | ff (219 tt, 217 ss) | 29 fF | extracted array with the schematic comparator and switch |
-| Residue difference, model against transistors, 14 inputs (ours) | 0.1 LSB | 0.048 LSB | tt | 0.052 LSB | model and transistors, extracted array |
-| The same under mismatch, 3 seeds (ours) | 0.1 LSB | 0.050 LSB | tt, seed 1 | 0.050 LSB | model and transistors, extracted array |
-| Codes of the eight inputs under mismatch, 3 seeds (ours) | 1 LSB | 0 LSB | tt | 1 LSB | model and transistors, extracted array |
+| Top-plate droop at ff, 1.1 V, 70 C, mean + 3 sigma of 30 seeds (the switch's own configuration) | 0.25 LSB | 0.0061 LSB | ff, 1.1 V | 0.244 LSB | extracted switch, the other leaves as schematics |
+| Wrong decisions with the top plate at vcm -/+ 0.12 V (ours) | 0 | 0 | tt, ss, ff | | extracted comparator |
+| Top-plate droop at ff, 1.1 V, 70 C, nominal draw (ours) | 0.25 LSB | 0.0065 LSB | ff, 1.1 V | 0.244 LSB | extracted leaves |
+| Top-plate capacitance besides the bottom plates (ours) | 250 fF | 232.7 fF | ff (230.9 tt, 229.8 ss) | 17.3 fF | extracted leaves |
+| Residue difference, model against transistors, 14 inputs (ours) | 0.1 LSB | 0.043 LSB | tt | 0.057 LSB | model and transistors, extracted leaves |
+| The same under mismatch, 3 seeds (ours) | 0.1 LSB | 0.047 LSB | tt, seed 1 | 0.053 LSB | model and transistors, extracted leaves |
+| Codes of the eight inputs under mismatch, 3 seeds (ours) | 1 LSB | 1 LSB | tt, every seed | 0 | model and transistors, extracted leaves |
+
+Each drawn leaf's own configuration holds its row on its extraction alone, with the other leaves as schematics in the deck: comparator_resolve and the swing row (6.53 us at ss, no wrong decision), dc_codes_typical on the drawn bottom-plate switch (0 codes wrong), bias_startup on the drawn bias (0.091 ms at ss) and the droop on the drawn array (0.0024 LSB at ff).
 
 The rows marked "ours" are not in the specification. They hold what the specification's rows rest on:
 
 - The top-plate capacitance besides the bottom plates is held to 250 fF, so that at least 88 % of each step reaches the comparator at ff and the smallest step keeps about 0.9 mV.
 - The swing row checks the comparator's decisions with the top plate 0.12 V either side of ref, beyond the largest excursion of the MSB trial (about 0.115 V).
-- The droop row at 1.1 V holds the specification's droop limit at the lowest supply, where the off top-plate switch leaks most.
+- The droop row at 1.1 V holds the specification's droop limit at the lowest supply, where the off top-plate switch leaks most, at the nominal draw. The switch's own configuration judges the same case under 30 mismatch seeds.
+- The codes row under mismatch compares the noisy model with the transistors. Each seed's offset puts some code centre within a few tenths of an LSB of a transition, where the model's noise moves the code by one, so the row sits at its bound. The noiseless model and the transistors agree at all 14 inputs in every seed.
 - The residue rows compare top - ref before each strobe on transistors and in the model, within 8 LSB of the decision, over 14 inputs, at nominal and on three mismatch seeds. The bound of 0.1 LSB sits above the transistors' own solver error, kickback and injection (about 0.004 LSB each) and the model's constant top-plate parasitic (up to 0.05 LSB near the decision), and below the 0.14 LSB that an MSB weight 0.2 unit off leaves.
 
 No Liberty below 1.28 V ships for sky130_fd_sc_hd, so the slow timing corner is ss at 1.28 V and -40 C, the lowest that does. The fast one is ff at 1.95 V and -40 C.
 
 ## Offset under mismatch
 
-The comparator's offset moves every code by the same amount, so it shows as an offset error of the whole ADC and mean removal takes it out of the error rows. The ADC's own offset error, the mean of code less expected code over the eight inputs of adc_dc, reads as follows under the five mismatch seeds of each corner (transistors, extracted array):
+The comparator's offset moves every code by the same amount, so it shows as an offset error of the whole ADC and mean removal takes it out of the error rows. The ADC's own offset error, the mean of code less expected code over the eight inputs of adc_dc, reads as follows under the five mismatch seeds of each corner (transistors, extracted leaves):
 
 | Seed | tt | ss | ff | comp_offset at tt |
 |---|---|---|---|---|
-| 1 | 0 | 0 | 0 | -0.28 mV |
-| 2 | +2.0 LSB | +2.0 LSB | +2.0 LSB | +1.60 mV |
-| 3 | 0 | 0 | 0 | -0.16 mV |
-| 4 | -1.6 LSB | -1.5 LSB | -2.0 LSB | -1.34 mV |
-| 5 | -4.0 LSB | -4.0 LSB | -4.0 LSB | -3.27 mV |
+| 1 | 0 | 0 | 0 | +0.33 mV |
+| 2 | -1.0 LSB | -1.0 LSB | -1.0 LSB | -1.18 mV |
+| 3 | +1.0 LSB | +0.875 LSB | +1.0 LSB | +0.50 mV |
+| 4 | -1.0 LSB | -1.0 LSB | -1.0 LSB | -0.61 mV |
+| 5 | +1.0 LSB | +1.0 LSB | +1.0 LSB | +0.88 mV |
 
-In seed 4 at tt five codes move by -2 and three by -1, because the trip point lies within a few microvolts of a decision's top - ref there. The mean of the five seeds is -0.7 LSB and their sigma 2.2 LSB at tt.
+In seed 3 at ss seven codes move by +1 and the one at 16.5 LSB stays, because the trip point puts that input within a small part of an LSB of its transition. The mean of the five seeds is 0 LSB and their sigma 1.0 LSB at tt.
 
-The comparator_offset row searches the trip point at the MSB decision of a conversion, on the same adc_analog and therefore the same draws as adc_dc, and the two agree within 0.35 LSB at every seed at tt. Its 30 samples give a mean of -0.08 mV and a sigma of 1.18 mV. Nearly all of it is the input pair's threshold mismatch, as the design notes show.
+The comparator_offset row searches the trip point at the MSB decision of a conversion, on the same adc_analog and therefore the same draws as adc_dc. Its 30 samples give a mean of +0.03 mV and a sigma of 1.06 mV. Nearly all of it is the input pair's threshold mismatch, as the design notes show. At the nominal draw the extracted comparator trips at +51 uV (top - ref), against +7 uV for its schematic.
 
-## Droop over the supply range
+## Droop under mismatch
 
-The off top-plate switch leaks most at ff, 70 C and the lowest supply, where its pfet has the least reverse gate bias. The droop deck holds the cycle-1 pattern for 1 ms at vin = 0 and then at vin = 250 mV on one adc_analog and prints the larger drift in top-plate LSB (extracted array, switch and comparator as schematics).
+The off top-plate switch leaks most at ff, 70 C and the lowest supply, where its pfet has the least reverse gate bias, and its leakage follows that pfet's threshold draw. The droop deck holds the cycle-1 pattern for 1 ms at vin = 0 and then at vin = 250 mV on one adc_analog and prints the larger drift in top-plate LSB.
 
-| Supply at ff, 70 C | droop_lsb | Drift at vin = 0 | Drift at vin = 250 mV | Run |
-|---|---|---|---|---|
-| 1.1 V | 0.113 | -0.113 LSB | +0.005 LSB | CI, top_plate_droop_low_supply |
-| 1.2 V | 0.0067 | -0.0067 LSB | +0.0018 LSB | outside CI, on the deck with KLU |
-| 1.3 V | 0.0026 | -0.0026 LSB | +0.0014 LSB | CI, top_plate_droop |
+| Case at ff, 70 C | droop_lsb | Run |
+|---|---|---|
+| 1.1 V, 30 mismatch seeds, extracted switch with the other leaves as schematics | mean 0.0030, sigma 0.0010, worst 0.0051 (seed 16), mean + 3 sigma 0.0061 | CI, tpswitch's top_plate_droop |
+| 1.1 V, nominal draw, every leaf extracted | 0.0065 (drifts -0.0065 / +0.0007 LSB) | CI, top_plate_droop_low_supply |
+| 1.3 V, nominal draw, every leaf extracted | 0.0033 (drifts -0.0033 / +0.0018 LSB) | CI, top_plate_droop |
 
-The worst droop over the supply range is 0.113 LSB at 1.1 V, against the specification's 0.25 LSB. The 1.2 V figure comes from `signoff sim signoff/lastbit.toml droop --corner ff --at vdd=1.2` on commit b2bdd9f, outside CI (25 s on one thread).
+The worst droop is about 40 times below the specification's 0.25 LSB. These figures lie within a few thousandths of an LSB of the deck's own solver error, so their order between cases means little. With the switch at its earlier sizes (both devices 0.42/0.35 um) the same 30 seeds read 0.275 LSB at mean + 3 sigma, in one run of the switch's configuration outside CI. The design notes give the sizes tried.
 
 ## Linearity and the model
 
-DNL and INL come from 20480 conversions of a ramp through the real-number model, from 2 LSB below zero to 2 LSB above full scale, at least 68 hits a code, with noise on. The model (`model/adc_model.sv`) converts with the same RTL as the transistors. At each trial it takes
+DNL and INL come from 20480 conversions of a ramp through the real-number model, from 2 LSB below zero to 2 LSB above full scale, at least 69 hits a code, with noise on. The model (`model/adc_model.sv`) converts with the same RTL as the transistors. At each trial it takes
 
     top - ref = (sum of w_k * v_bot_k - vin_sampled * sum of w_k) / (C_array + C_parasitic) + v_droop + v_ktc
 
@@ -105,11 +109,11 @@ and decides comp = 1 when top - ref plus the comparator's noise lies below the c
 | Parameter (model_linearity's characterisation) | tt | ss | ff |
 |---|---|---|---|
 | Array, sum of the nine weights | 2437.0 fF | 2947.5 fF | 1994.6 fF |
-| Top plate besides the bottom plates | 218.7 fF | 216.8 fF | 221.2 fF |
-| Trip point, top - ref | +4.1 uV | +9.3 uV | -1.8 uV |
-| Signed drifts at vin = 0 and 250 mV over the 1 ms hold | -0.0026 / +0.0012 LSB | -0.0004 / +0.0012 LSB | -0.0026 / +0.0014 LSB |
-| Droop rate | 0.015 /s | 0.007 /s | 0.016 /s |
-| Comparator noise a decision (.noise estimate) | 86 uV rms | 80 uV rms | 98 uV rms |
+| Top plate besides the bottom plates | 230.9 fF | 229.8 fF | 232.7 fF |
+| Trip point, top - ref | +51.1 uV | +44.3 uV | +57.1 uV |
+| Signed drifts at vin = 0 and 250 mV over the 1 ms hold | -0.0010 / +0.0022 LSB | +0.0001 / +0.0013 LSB | -0.0033 / +0.0018 LSB |
+| Droop rate | 0.013 /s | 0.005 /s | 0.021 /s |
+| Comparator noise a decision (.noise estimate) | 95 uV rms | 89 uV rms | 107 uV rms |
 | kT/C of both arrays | 56 uV rms | 49 uV rms | 65 uV rms |
 
 The drifts lie near the solver's error at the deck's settings, so the droop term moves no code at these corners. The weights bench's 127/128 step error (below) is the DNL that the array itself leaves at code 127. The rest of the DNL shown comes from the noise of the record.
@@ -118,10 +122,24 @@ model_match converts 14 inputs on transistors and in the model at every corner: 
 
 | Figure (model_match at tt) | Nominal | Seeds 1 to 3 |
 |---|---|---|
-| residue_diff_lsb, strobes within 8 LSB of the decision | 0.048 LSB | 0.041 to 0.050 LSB |
-| The same over every strobe (printed, not judged) | 0.26 LSB | 0.25 to 0.27 LSB |
-| Codes, 14 inputs, model against transistors | equal | equal at the eight centres; the noisy model one code apart at one carry input in seeds 1 and 2 |
-| top_ratio, weights deck against conversions | 0.9176 / 0.9153 | moves alike in both, within 1.5e-5 |
+| residue_diff_lsb, strobes within 8 LSB of the decision | 0.043 LSB | 0.036 to 0.047 LSB |
+| The same over every strobe (printed, not judged) | 0.24 LSB | 0.23 to 0.24 LSB |
+| Codes, 14 inputs, model against transistors | equal | the noiseless model equal at all 14, the noisy model one code apart at one code centre in every seed |
+| top_ratio, weights deck against conversions | 0.9135 / 0.9113 | moves alike in both, within 2e-6 |
+
+## Drawn leaves
+
+Every leaf is drawn in Magic and checked in its own configuration, and the transistor rows simulate the five extractions (capacitance only).
+
+| Leaf | DRC, KLayout deck and Magic's full rules | LVS (Magic and Netgen) | Area | Extracted wiring |
+|---|---|---|---|---|
+| capdac | no violation | 324 devices and 11 ports match | 7351 um2 | 665.7 fF |
+| comparator | no violation | 27 devices and 7 ports match | 1296 um2 | 137.3 fF |
+| tpswitch | no violation | 4 devices and 5 ports match | 40.5 um2 | 8.3 fF |
+| bpswitch | no violation | 22 devices and 7 ports match | 227.1 um2 | 50.1 fF |
+| bias | no violation | 38 devices and 3 ports match | 4135 um2 | 103.2 fF |
+
+The comparator's drains d1 and d2 extract to 8.85 and 8.87 fF and its latch nodes x1 and x2 to 12.64 fF each, and the drawn switch's top node holds 1.0 fF.
 
 ## Capacitor array
 
@@ -141,11 +159,11 @@ Each bit's weight is taken through adc_analog on the extracted array, with vin s
 | w1 / w0 (terminating unit) | 1.003 / 1.003 | 1.003 / 1.003 | 1.004 / 1.004 |
 | Step error at 63/64 and 191/192 | -0.005 LSB | -0.004 LSB | -0.006 LSB |
 | Step error at 127/128 | -0.082 LSB | -0.068 LSB | -0.100 LSB |
-| Top-plate capacitance besides the bottom plates, comparator gate included | 219 fF | 217 fF | 221 fF |
-| Of that, the array's own straps and wiring | 48 fF | 48 fF | 48 fF |
-| Share of each step that reaches the comparator (top_ratio) | 0.918 | 0.931 | 0.900 |
+| Top-plate capacitance besides the bottom plates, comparator included | 230.9 fF | 229.8 fF | 232.7 fF |
+| Of that, the array's own straps and wiring | 47.6 fF | 47.6 fF | 47.6 fF |
+| Share of each step that reaches the comparator (top_ratio) | 0.913 | 0.928 | 0.896 |
 
-Nearly all of the top-plate load outside the array is the comparator's input gate.
+Nearly all of the top-plate load outside the array is the comparator's input gate and its drawn input line (13.7 fF).
 
 ## Conversion logic
 
@@ -155,21 +173,21 @@ The flow script (`syn/logic_flow.py`) runs the stock OpenROAD flow on sky130hd w
 
 ## Noise
 
-The transistors are silent in transient, so noise is an estimate. The comparator's input noise comes from `.noise` on the comparator of adc_analog, with the pair's and the tail's own contributions referred to the input by the gain from top - ref to the pair's drains. It is integrated over the time that the pair's current integrates on the latch nodes after the strobe. The model adds it at each decision and draws the kT/C of both arrays once a conversion.
+The transistors are silent in transient, so noise is an estimate. The comparator's input noise comes from `.noise` on the schematic comparator placed in adc_analog, with the other leaves extracted, and with the pair's and the tail's own contributions referred to the input by the gain from top - ref to the pair's drains. It is integrated over the time that the pair's current integrates on the latch nodes after the strobe. The model adds it at each decision and draws the kT/C of both arrays once a conversion.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| Comparator input noise density at 1 kHz and 100 kHz (estimate) | 198 / 194 nV/rtHz | 201 / 198 nV/rtHz | 197 / 193 nV/rtHz |
-| Integration time after the strobe | 2.5 us | 3.0 us | 2.0 us |
-| Comparator noise at each decision (estimate) | 86 uV rms | 80 uV rms | 98 uV rms |
+| Comparator input noise density at 1 kHz and 100 kHz (estimate) | 202 / 199 nV/rtHz | 206 / 203 nV/rtHz | 203 / 199 nV/rtHz |
+| Integration time after the strobe | 2.2 us | 2.6 us | 1.7 us |
+| Comparator noise at each decision (estimate) | 95 uV rms | 89 uV rms | 107 uV rms |
 | kT/C of both arrays, once a conversion | 56 uV rms | 49 uV rms | 65 uV rms |
-| Both together, in top-plate LSB | 0.115 LSB rms | 0.103 LSB rms | 0.134 LSB rms |
+| Both together, in top-plate LSB | 0.123 LSB rms | 0.112 LSB rms | 0.143 LSB rms |
 
-The variance is the density weighted by the integration window's sinc squared, from 1 Hz up, so the pair's flicker noise is in it.
+The variance is the density weighted by the integration window's sinc squared, from 1 Hz up, so the pair's flicker noise is in it. The noise terms name the pair's and tail's devices, which the extraction renames, so the estimate takes the schematic comparator. Wiring adds no noise, and the drawn latch nodes are heavier than the schematic's, which lengthens the integration and lowers the noise, so the estimate errs high.
 
 ## Curves
 
-The plots are made by `doc/datasheet_plots.py` (`make datasheet`) from the run folders of the CI run named above. DNL and INL come from the model, the comparator's decisions from the schematic with its inputs held on the extracted array, the bias start-up from the schematic, and the conversion trace from the whole ADC on transistors with the extracted array (adc_dc at tt).
+The plots are made by `doc/datasheet_plots.py` (`make datasheet`) from the run folders of the CI run named above. DNL and INL come from the model, the comparator's decisions from the extracted comparator with its inputs held on the extracted arrays and switches, the bias start-up from the extracted bias, and the conversion trace from the whole ADC on transistors with every leaf extracted (adc_dc at tt). The layout pictures are made by `doc/layout_plot.py` (`make layout-plots`).
 
 ![DNL and INL from the model](datasheet_linearity.png)
 
@@ -180,3 +198,9 @@ The plots are made by `doc/datasheet_plots.py` (`make datasheet`) from the run f
 ![One conversion](datasheet_conversion.png)
 
 ![Capacitor array](capdac_layout.png)
+
+![Comparator](comparator_layout.png)
+
+![Top-plate switch](tpswitch_layout.png) ![Bottom-plate switch](bpswitch_layout.png)
+
+![Bias](bias_layout.png)

@@ -200,7 +200,7 @@ The droop row was judged only at the ff corner's 1.3 V. The off top-plate switch
 | 1.2 V | 0.0067 | -0.0067 | +0.0017 |
 | 1.3 V | 0.0030 | -0.0030 | +0.0014 |
 
-A row of our own holds ff at 1.1 V to the specification's 0.25 LSB. At 1.1 V both drifts move top - ref towards zero, but the one at vin = 0 is twenty times the other, which a droop rate through zero cannot follow. The fitted rate gives about 0.06 LSB at each end. The model keeps that fit, because at the sign-off corners the drifts are at the solver's error and move no code.
+A row of our own holds ff at 1.1 V to the specification's 0.25 LSB. At 1.1 V both drifts move top - ref towards zero, but the one at vin = 0 is twenty times the other, which a droop rate through zero cannot follow. The fitted rate gives about 0.06 LSB at each end. The model keeps that fit, because at the sign-off corners the drifts are at the solver's error and move no code. The switch was later resized for droop under mismatch (next notes), which took the 1.1 V figure to 0.0065 LSB.
 
 ## Comparator noise through adc_analog
 
@@ -401,3 +401,20 @@ Extracted figures, from `signoff run signoff/bpswitch.toml -j 2` and `signoff ru
 | Locked row | dc_codes_typical 0 codes at tt | top_plate_droop 0.0061 LSB (mean + 3 sigma of 30 samples at ff, 1.1 V) |
 
 The 30 droop samples read 0.0013 to 0.0051 LSB, with a mean of 0.0030 LSB and a sigma of 0.0010 LSB. `signoff sim signoff/tpswitch.toml droop --corner ff --at vdd=1.1 --samples 0` reads 0.00312 LSB at the nominal draw on the extracted switch and 0.00311 LSB with `--schematic`. adc_dc at tt returns all eight codes on the extracted bpswitch, with top_last_mv at -0.4523 mV against -0.4529 mV on the schematic (`signoff sim signoff/bpswitch.toml adc_dc --corner tt`, with and without `--schematic`).
+
+## Rows with every leaf drawn
+
+With all five leaves extracted in lastbit, the CI run on 940c82a gave the figures below against the release before (CI run on 043b972, extracted array with the other leaves as schematics with estimated wire loads). The droop at 1.1 V moved with the resized switch, as the droop note shows. The rest moved as follows.
+
+| Row | Before | Every leaf drawn | Cause |
+|---|---|---|---|
+| comparator_resolve, ss / tt / ff | 6.0 / 4.6 / 3.3 us | 6.53 / 4.85 / 3.47 us | The drawn latch and drain nodes carry more than the 5 fF each that was estimated, so the extracted comparator decides about 13 % slower than its schematic (comparator layout note) |
+| top_plate_parasitic, ff | 221 fF | 232.7 fF | inn's drawn line adds 13.7 fF and the switch's wider M1 a little junction, while the top node of the drawn switch holds 1.0 fF of wiring where 5 fF was estimated |
+| Trip point at the nominal draw, tt (model's offset_v) | +4.1 uV | +51.1 uV | The drawn comparator. comp_offset at tt reads +51.1 uV on the extracted leaves and +6.9 uV with `--schematic` (one run each after the CI run). The two inputs' lines differ by 1.3 fF and the drains by 0.02 fF, and we did not trace the term further. It is 0.06 LSB |
+| Comparator noise estimate, tt / ss / ff | 86 / 80 / 98 uV | 95 / 89 / 107 uV | The schematic comparator that the estimate uses lost its estimated wire loads and has the pair at nf = 4. Its latch nodes are lighter, so the integration time after the strobe fell from 2.5 to 2.2 us at tt and less noise is averaged out. The drawn comparator's nodes are heavier than the schematic's, so the estimate errs high |
+| comparator_offset at 3 sigma, 30 seeds | -3.61 / +3.45 mV (sigma 1.18 mV) | -3.15 / +3.20 mV (sigma 1.06 mV) | New draws. A seed draws in device order, and the extracted comparator lists its devices in another order than the schematic, so each seed draws other thresholds for the pair |
+| dc_error_mismatch, worst | 0.625 LSB (tt, seed 4) | 0.875 LSB (ss, seed 3) | New draws as above. Seed 3 at ss puts the trip point about one code up, and the input at code 16.5 then sits close enough to a transition that its code did not move with the others |
+| model_agreement_mismatch, seeds 1 to 3 | 0 or 1 code | 1 code in every seed | With the new draws each seed's offset puts one code centre within a few tenths of an LSB of a transition, where the noise the model draws moves the code. The noiseless model and the transistors agree at all 14 inputs in every seed, and the residue row holds at 0.036 to 0.047 LSB |
+| power | 126.4 nW | 126.8 nW | The drawn leaves load every node, and the drawn bias carries 0.5 % less current (a tail of 74.66 nA against 75.02 nA at tt). We did not split the 0.4 nW (0.3 %) among them |
+
+The other rows (droop at 1.3 V, bias start-up, DNL, INL, the residues at nominal, the codes at nominal) moved by less than their spread between runs.
