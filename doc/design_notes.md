@@ -200,7 +200,7 @@ The droop row was judged only at the ff corner's 1.3 V. The off top-plate switch
 | 1.2 V | 0.0067 | -0.0067 | +0.0017 |
 | 1.3 V | 0.0030 | -0.0030 | +0.0014 |
 
-A row of our own holds ff at 1.1 V to the specification's 0.25 LSB. At 1.1 V both drifts move top - ref towards zero, but the one at vin = 0 is twenty times the other, which a droop rate through zero cannot follow. The fitted rate gives about 0.06 LSB at each end. The model keeps that fit, because at the sign-off corners the drifts are at the solver's error and move no code. The switch was later resized for droop under mismatch (next notes), which took the 1.1 V figure to 0.0065 LSB.
+A row of our own holds ff at 1.1 V to the specification's 0.25 LSB. At 1.1 V both drifts move top - ref towards zero, but the one at vin = 0 is twenty times the other, which a droop rate through zero cannot follow. The fitted rate gives about 0.06 LSB at each end. The model keeps that fit, because at the sign-off corners the drifts are at the solver's error and move no code. The switch was later resized for droop under mismatch (see that note), which took the 1.1 V figure to 0.0065 LSB.
 
 ## Comparator noise through adc_analog
 
