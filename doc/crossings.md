@@ -78,3 +78,22 @@ The figures below come from `make -j4 crossings` on 2026-12-25 after the changes
 | adc_dc, codes_wrong / error_lsb | 2 LSB error, exact codes at tt | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | yes |
 
 The figures match the release 0.3 table to the digits shown, except droop at ff, 1.1 V (0.113 LSB at cap low and 0.093 LSB at cap high, against 0.112 and 0.092). Droop at ff and 1.1 V is now a row of our own in CI, against the specification's 0.25 LSB.
+
+## Release 0.5 design
+
+The figures below come from `make -j4 crossings` on 2026-12-25 after every leaf was drawn, on the design of the clean-clone CI run that the README records. All five leaves are extracted, the top-plate switch is resized (M1 0.84/0.35 um, M2 0.42/0.5 um), and the schematics carry no estimated wire loads. The whole set took 6.4 minutes. Every row is met at every crossing.
+
+| Bench and figures | Limit | ss, 1.1 V, 0 C | ff, 1.1 V, 70 C | ss, 1.3 V, 70 C | ss, 1.1 V, 0 C, passives low | ff, 1.1 V, 70 C, passives high | Met |
+|---|---|---|---|---|---|---|---|
+| bias_startup, t_settle_ms | 2 ms | 0.091 | 0.081 | 0.066 | 0.088 | 0.078 | yes |
+| comp_resolve, t_resolve_us (tail_vds_low_mv / tail_vds_high_mv) | 40 us | 6.53 (141 / 241) | 3.85 (211 / 311) | 4.42 (186 / 285) | 5.26 (133 / 232) | 4.92 (221 / 321) | yes |
+| comp_resolve, swing_wrong | 0 | 0 | 0 | 0 | 0 | 0 | yes |
+| droop, droop_lsb (top_ratio) | 0.25 LSB | 0.0013 (0.928) | 0.0065 (0.895) | 0.0023 (0.928) | 0.0025 (0.895) | 0.0047 (0.928) | yes |
+| droop, high_before: top - ref left after track from a 0.22 V step | | 1.8 uV | 5.9 uV | 2.0 uV | 1.0 uV | 4.5 uV | |
+| adc_dc, codes_wrong / error_lsb | 2 LSB error, exact codes at tt | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | yes |
+
+What changed against the release 0.4 table:
+
+- Droop at ff, 1.1 V fell from 0.113 and 0.093 LSB to 0.0065 and 0.0047 LSB with the longer M2, and the top plate still settles within a few microvolts after track at every crossing, 1.8 uV at the slow corner.
+- The extracted comparator decides about 9 % slower than the schematic with its estimated wire loads did, 6.53 us at the slow corner and 5.26 us with passives low, where the tail keeps its least headroom, 133 mV.
+- top_ratio fell by about 0.004 to 0.005, because the drawn input line adds to the top plate.
