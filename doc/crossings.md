@@ -95,5 +95,5 @@ The figures below come from `make -j4 crossings` on 2026-12-25 after every leaf 
 What changed against the release 0.4 table:
 
 - Droop at ff, 1.1 V fell from 0.113 and 0.093 LSB to 0.0065 and 0.0047 LSB with the longer M2, and the top plate still settles within a few microvolts after track at every crossing, 1.8 uV at the slow corner.
-- The extracted comparator decides about 9 % slower than the schematic with its estimated wire loads did, 6.53 us at the slow corner and 5.26 us with passives low, where the tail keeps its least headroom, 133 mV.
-- top_ratio fell by about 0.004 to 0.005, because the drawn input line adds to the top plate.
+- The extracted comparator decides 9 to 11 % slower than the schematic with its estimated wire loads did, 6.53 us at the slow corner and 5.26 us with passives low, where the tail keeps its least headroom, 133 mV.
+- top_ratio fell by 0.003 to 0.005, because the drawn input line adds to the top plate.
