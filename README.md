@@ -68,7 +68,7 @@ The datasheet (`doc/datasheet.md`) gives every row with its corner and margin, t
 
 | Tool | Used for |
 |---|---|
-| signoff | The project's sign-off. It runs every bench at every corner its rows name and judges each figure against the specification's limits. For the drawn array it also runs DRC, LVS and the extraction. Only its last line SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list in `signoff/pending` |
+| signoff | The project's sign-off. It runs every bench at every corner its rows name and judges each figure against the specification's limits. For each drawn leaf it also runs DRC, LVS and the extraction. Only its last line SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list in `signoff/pending` |
 | ngspice 45 with d_cosim | Every bench. The RTL runs in Icarus inside ngspice |
 | xschem | Netlists of the leaf schematics, with the PDK's xschemrc |
 | Magic | Draws the five leaves with the PDK's device generators, and extracts them for LVS and the benches (through signoff) |
@@ -136,7 +136,7 @@ M1 sits in the middle of M2's eight copies in one row of identical 2/4 um finger
 
 ## CI
 
-The figures above come from one run of `.ci/run` in a clean clone beside the shared folder, with an empty HOME and CI=true, on the 8-core machine of 2026-12-25, on commit 940c82a. The commits after it change only the documents. The run took 20 min 56 s and exited 0. All six configurations ended SIGNOFF PASS, and `signoff/pending` holds no open item. All six planted faults were caught:
+The figures above come from one run of `.ci/run` in a clean clone beside the shared folder, with an empty HOME and CI=true, on the 8-core machine of 2026-12-25, on commit 940c82a. The commits after it change only the documents, the crossings table and one plot title. The run took 20 min 56 s and exited 0. All six configurations ended SIGNOFF PASS, and `signoff/pending` holds no open item. All six planted faults were caught:
 
 | Fault | Configuration | Caught by |
 |---|---|---|
