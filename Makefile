@@ -1,7 +1,8 @@
 SHELL := /bin/bash
 PYTHON ?= python3
 CELLS := capdac bpswitch tpswitch comparator bias
-DRAWN := capdac comparator bias bpswitch tpswitch
+LEAVES := capdac comparator bias bpswitch tpswitch
+DRAWN := $(LEAVES) adc_analog
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory; set top_is_subckt 1'
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIGS := $(wildcard signoff/*.toml)
@@ -30,6 +31,10 @@ build/layout/%.gds: layout/%.tcl
 	cd build/layout && $(MAGIC) $(CURDIR)/$< < /dev/null > $*.log 2>&1 || { cat $*.log; exit 1; }
 	@test -s $@ || { cat build/layout/$*.log; echo "magic wrote no $@"; exit 1; }
 	@sed -n '/from command line/,/Generating output/{//!{/^Diagnostic: Device bounding box/!p}}' build/layout/$*.log
+
+# The core reads the leaves' GDS and also writes its LEF, so a changed leaf always redraws it.
+build/layout/adc_analog.gds: $(LEAVES:%=build/layout/%.gds)
+build/layout/adc_analog.lef: build/layout/adc_analog.gds
 
 # LAYOUT PICTURES
 # Outside CI, after make layout. The pictures in doc/ are committed.

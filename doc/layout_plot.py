@@ -1,6 +1,6 @@
-"""Writes doc/CELL_layout.png, a drawn leaf, from build/layout/CELL.gds.
+"""Writes doc/CELL_layout.png, a drawn leaf or the core, from build/layout/CELL.gds.
 
-Run from the project root after `make layout`, once for each leaf (make layout-plots runs all five):
+Run from the project root after `make layout`, once for each cell (make layout-plots runs all six):
     klayout -zz -rd cell=comparator -r doc/layout_plot.py
 """
 import os
@@ -22,6 +22,7 @@ PICTURES = {
     "bias": ({DIFF, POLY, POLY_RES, NWELL, LI, MET1, MET2, MET3, MET4, CAPM}, (1400, 420)),
     "bpswitch": (DEVICES | {LI, MET1, VIA1, MET2, VIA2, MET3}, (900, 500)),
     "tpswitch": (DEVICES | {LI, MET1, VIA1, MET2, VIA2, MET3}, (900, 500)),
+    "adc_analog": (DEVICES | {MET1, MET2, MET3, VIA3, MET4, CAPM}, (1250, 800)),
 }
 
 CELL = globals().get("cell", "")
