@@ -18,7 +18,7 @@ LABELS = {layer: (layer[0], 5) for layer in (LI, MET1, MET2, MET3, MET4)}
 DEVICES = {NWELL, DIFF, TAP, POLY}
 PICTURES = {
     "capdac": ({MET2, MET3, CAPM, VIA3, MET4}, (900, 640)),
-    "comparator": (DEVICES | {MET1, VIA1, MET2}, (1000, 580)),
+    "comparator": (DEVICES | {MET1, VIA1, MET2, VIA2, MET3}, (1000, 580)),
     "bias": ({DIFF, POLY, POLY_RES, NWELL, LI, MET1, MET2, MET3, MET4, CAPM}, (1400, 420)),
     "bpswitch": (DEVICES | {LI, MET1, VIA1, MET2, VIA2, MET3}, (900, 500)),
     "tpswitch": (DEVICES | {LI, MET1, VIA1, MET2, VIA2, MET3}, (900, 500)),

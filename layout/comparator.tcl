@@ -37,9 +37,10 @@ set y_dshield_low [expr {$pair_y + $finger_w + 0.6}]
 set y_d1 [expr {$y_dshield_low + $track}]
 set y_d2 [expr {$y_d1 + $track}]
 set y_dshield_high [expr {$y_d2 + $track}]
-set y_inn [expr {$pair_y - 0.45}]
-set y_inp [expr {$y_inn - 0.8}]
-set y_t [expr {$y_inp - 0.8}]
+set y_near_inp [expr {$pair_y - 0.35}]
+set y_near_inn [expr {$pair_y - 0.65}]
+set y_far [expr {$pair_y - 1.25}]
+set y_t [expr {$y_far - 0.8}]
 set y_vbn [expr {$tail_y - 0.45}]
 set y_vss_logic [expr {$n_top - 1.0}]
 
@@ -154,18 +155,23 @@ foreach name {A B} {
 }
 
 # PAIR ROW
-# Every finger's gate runs down past both input lines, so each line crosses four fingers of the
-# other input. A dummy's gate joins its outer strip above the row, so all three of its terminals
-# are on one net and LVS drops it.
+# Every finger's gate runs down past both input lines. A dummy's gate joins its outer strip above
+# the row, so all three of its terminals are on one net and LVS drops it.
 device xpair nfet_01v8_lvt $finger_w $finger_l 10 $pair_x $pair_y
 set pair_top [expr {$pair_y + $finger_w}]
 for {set f 0} {$f <= 9} {incr f} {
     set left [expr {[gate_x $pair_x $finger_l $f] - $finger_l / 2}]
-    paint_box poly $left [expr {$y_inp - 0.165}] [expr {$left + $finger_l}] [expr {$pair_y - 0.05}]
+    paint_box poly $left [expr {$y_far - 0.165}] [expr {$left + $finger_l}] [expr {$pair_y - 0.05}]
     set name [lindex $row $f]
     set x [gate_x $pair_x $finger_l $f]
-    if {$name eq "A"} { gate_contact $x $y_inp 0 }
-    if {$name eq "B"} { gate_contact $x $y_inn 0 }
+    if {$name in {A B}} {
+        if {($name eq "B") != ($x < 0)} {
+            set y $y_far
+        } else {
+            set y [expr {$name eq "B" ? $y_near_inn : $y_near_inp}]
+        }
+        gate_contact $x $y 0
+    }
     if {$name eq "D"} {
         set outer [strip_x $pair_x $finger_l [expr {$f == 0 ? 0 : 10}]]
         paint_box poly [expr {$x - 0.3}] [expr {$pair_top + 0.05}] [expr {$x + 0.3}] [expr {$y_dshield_low + 0.165}]
@@ -176,12 +182,30 @@ for {set f 0} {$f <= 9} {incr f} {
 }
 
 # INPUTS
-# inp leaves on the left and inn on the right, each on met1 across the whole row. inn, the top
-# plate, takes the line nearer the pair, which couples less to the tail and its bias.
+# The two met1 lines change places at the axis, so each input passes both drains at both distances,
+# and both leave on the far line. inn changes line on met1 at -swap, and inp passes under it on li.
+# The near line of inp lies 0.3 um closer to the pair than that of inn. At one height inn took
+# 0.027 fF more of d1 + d2 in the extraction, because its fingers sit among more drain strips in the
+# middle of the row. Both drains fall while the pair integrates, so any difference is offset.
 set edge [expr {$ring_x + 0.4}]
 set row_end [gate_x $pair_x $finger_l 9]
-paint_box metal1 [expr {-$edge}] [expr {$y_inp - 0.145}] $row_end [expr {$y_inp + 0.145}]
-paint_box metal1 [expr {-$row_end}] [expr {$y_inn - 0.145}] $edge [expr {$y_inn + 0.145}]
+set swap 0.5
+
+# inn
+paint_box metal1 [expr {-$row_end}] [expr {$y_near_inn - 0.145}] [expr {-$swap + 0.115}] [expr {$y_near_inn + 0.145}]
+paint_box metal1 [expr {-$swap - 0.115}] [expr {$y_far - 0.145}] [expr {-$swap + 0.115}] [expr {$y_near_inn + 0.145}]
+paint_box metal1 [expr {-$swap - 0.115}] [expr {$y_far - 0.145}] $edge [expr {$y_far + 0.145}]
+
+# inp, with its bridge
+set y_bridge [expr {$y_far + 0.45}]
+set x_bridge [expr {-$swap - 0.45}]
+paint_box metal1 [expr {-$edge}] [expr {$y_far - 0.145}] [expr {$x_bridge + 0.145}] [expr {$y_far + 0.145}]
+paint_box li [expr {$x_bridge - 0.085}] [expr {$y_far - 0.085}] [expr {$swap + 0.085}] [expr {$y_far + 0.085}]
+paint_box li [expr {$swap - 0.085}] [expr {$y_far - 0.085}] [expr {$swap + 0.085}] [expr {$y_bridge + 0.085}]
+paint_box mcon [expr {$x_bridge - 0.085}] [expr {$y_far - 0.085}] [expr {$x_bridge + 0.085}] [expr {$y_far + 0.085}]
+paint_box mcon [expr {$swap - 0.085}] [expr {$y_bridge - 0.085}] [expr {$swap + 0.085}] [expr {$y_bridge + 0.085}]
+paint_box metal1 [expr {$swap - 0.115}] [expr {$y_bridge - 0.145}] [expr {$swap + 0.115}] [expr {$y_near_inp + 0.145}]
+paint_box metal1 [expr {$swap - 0.115}] [expr {$y_near_inp - 0.145}] $row_end [expr {$y_near_inp + 0.145}]
 
 # DRAINS AND TAIL STRIPS
 # Every drain strip rises to the upper drain track and meets its own track through a via. Tail
@@ -360,7 +384,6 @@ foreach side {-1 1} {
     gate_contact [expr {-$side * [gate_at nor 1]}] $y
     track $y [expr {$side * [strip_at nor 2]}] [expr {-$side * [gate_at nor 1]}]
 }
-track $y_out [strip_at nor 2] [expr {$ring_x + 0.24}]
 foreach y [list $y_shield_low $y_shield_high] {
     track $y [expr {-$ring_x}] $ring_x
     ring_drop [expr {-$ring_x}] $y
@@ -375,6 +398,19 @@ foreach side {-1 1} {
 }
 track $y_strobe [expr {-[gate_at precharge 0]}] [gate_at precharge 0]
 paint_box metal2 -0.13 $y_strobe 0.13 [expr {$ring_top + 0.4}]
+
+# out, from the top edge beside strobe, so no digital line leaves the cell on the side of inn. It
+# rises on met3 over the strobe line and turns east to its pin. The turn has an open met3 arm to the
+# west as long as the east one, because the east arm alone put 0.09 fF more on x1 than on x2.
+set x_out 3.0
+set y_out_turn [expr {$ring_top - 0.05}]
+foreach x [list 0 $x_out] y [list $y_out $y_out_turn] {
+    paint_box metal2 [expr {$x - 0.185}] [expr {$y - 0.14}] [expr {$x + 0.185}] [expr {$y + 0.14}]
+    paint_box via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+}
+paint_box metal3 -0.165 [expr {$y_out - 0.165}] 0.165 [expr {$y_out_turn + 0.165}]
+paint_box metal3 [expr {-$x_out - 0.165}] [expr {$y_out_turn - 0.165}] [expr {$x_out + 0.165}] [expr {$y_out_turn + 0.165}]
+paint_box metal2 [expr {$x_out - 0.185}] [expr {$y_out_turn - 0.14}] [expr {$x_out + 0.185}] [expr {$ring_top + 0.4}]
 
 # d1 and d2 from their tracks up to the transfer gates. Both rise from the lower track, so each
 # crosses the other's track once.
@@ -395,13 +431,13 @@ tap_line nsd nsc [expr {-$ring_x}] $ring_top $ring_x $ring_top 1
 paint_box nwell [expr {-$ring_x - 0.3}] $nwell_bottom [expr {$ring_x + 0.3}] [expr {$ring_top + 0.3}]
 
 # PINS
-label_at inp metal1 [expr {-$ring_x - 0.25}] $y_inp
+label_at inp metal1 [expr {-$ring_x - 0.25}] $y_far
 port make 1
-label_at inn metal1 [expr {$ring_x + 0.25}] $y_inn
+label_at inn metal1 [expr {$ring_x + 0.25}] $y_far
 port make 2
 label_at strobe metal2 0 [expr {$ring_top + 0.25}]
 port make 3
-label_at out metal2 [expr {$ring_x + 0.25}] $y_out
+label_at out metal2 $x_out [expr {$ring_top + 0.25}]
 port make 4
 label_at vbn metal2 0 [expr {$ring_bottom - 0.25}]
 port make 5

@@ -120,7 +120,7 @@ Columns pair up around a channel of met2 lines, one line for each net in the pai
 
 ![Comparator](doc/comparator_layout.png)
 
-The cell is mirrored about the vertical axis through the input pair. The pair is one row of ten 3/4 um nfet_01v8_lvt fingers ordered D A A B B B B A A D, so each drain is two inner strips shared by two fingers of one device, the tail takes the strips between, and both devices share one centroid. The three tail devices sit in a row below it. d1 and d2, x1 and x2, and out and outb are drawn as mirror images, and the two extracted drains differ by 0.02 fF. inp and inn are met1 lines of equal length below the pair, kept away from strobe and the latch nodes. The latch, transfer gates, precharge devices and output latch lie above the pair, nfets under pfets around a channel of met2 tracks.
+The cell is mirrored about the vertical axis through the input pair. The pair is one row of ten 3/4 um nfet_01v8_lvt fingers ordered D A A B B B B A A D, so each drain is two inner strips shared by two fingers of one device, the tail takes the strips between, and both devices share one centroid. The three tail devices sit in a row below it. d1 and d2, x1 and x2, and out and outb in the channel are drawn as mirror images, and the two extracted drains differ by 0.02 fF. inp and inn share two met1 lines below the pair and change places at the axis, so each input passes both drains at both distances, and both leave on the far line (inp at the west edge, inn at the east edge). The latch, transfer gates, precharge devices and output latch lie above the pair, nfets under pfets around a channel of met2 tracks. out rises from the channel on met3 over strobe and leaves on met2 at the top edge, 3 um east of strobe, so no digital line leaves the cell beside an input.
 
 ### Switches
 
@@ -136,7 +136,7 @@ M1 sits in the middle of M2's eight copies in one row of identical 2/4 um finger
 
 ## CI
 
-The figures above come from one run of `.ci/run` in a clean clone beside the shared folder, with an empty HOME and CI=true, on the 8-core machine of 2026-12-25, on commit 940c82a. The commits after it change only the documents, the crossings table and one plot title. The run took 20 min 56 s and exited 0. All six configurations ended SIGNOFF PASS, and `signoff/pending` holds no open item. All six planted faults were caught:
+The figures above come from one run of `.ci/run` in a clean clone beside the shared folder, with an empty HOME and CI=true, on the 8-core machine of 2026-12-25, on commit 940c82a. The commits after it change only the documents, the crossings table, one plot title and the comparator's input lines and out pin (design notes, section "Comparator input lines and out pin"). The run took 20 min 56 s and exited 0. All six configurations ended SIGNOFF PASS, and `signoff/pending` holds no open item. All six planted faults were caught:
 
 | Fault | Configuration | Caught by |
 |---|---|---|

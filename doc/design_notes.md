@@ -290,7 +290,7 @@ The comparator is drawn by `layout/comparator.tcl`, 48 x 27 um (1296 um2), mirro
 
 - A p-tap ring along the bottom and both sides, with vbn leaving on met2 at the bottom edge.
 - The three tail devices in one row, each its own instance, their gates joined by a met2 line on vbn.
-- The tail track t on met2, then the two input lines on met1. inp leaves on the left and inn on the right, each 43.3 um long and crossing the whole row, so each line passes over four fingers of the other input.
+- The tail track t on met2, then the two input lines on met1. As first drawn, inp left on the left and inn on the right, each 43.3 um long and crossing the whole row. The lines now change places at the axis (section "Comparator input lines and out pin").
 - The pair row: ten fingers of nfet_01v8_lvt (W = 3 um, L = 4 um) on one diffusion, ordered D A A B B B B A A D. Drain strips are shared by two fingers of one device, so d1 takes strips 2 and 8 and d2 strips 4 and 6 (counting the dummies' outer strips as 0 and 10), and the tail takes the rest. Both devices have their centroid on the axis. The script prints the strip nets and each device's centroid and drain strip count.
 - The drain tracks d1 and d2 on met2 between two vss shields, the upper one over a p-tap line.
 - The latch nfets (M7, M8), the transfer gates, and the buffer and NOR nfets, then a channel of met2 tracks (out, outb, vss, x1, x2, vss, strobe from the bottom), then the pfets in one n-well under an n-tap ring. Each nfet shares its gate line with the pfet above it through the channel.
@@ -418,3 +418,54 @@ With all five leaves extracted in lastbit, the CI run on 940c82a gave the figure
 | power | 126.4 nW | 126.8 nW | The drawn leaves load every node, and the drawn bias carries 0.5 % less current (a tail of 74.66 nA against 75.02 nA at tt). We did not split the 0.4 nW (0.3 %) among them |
 
 The other rows (droop at 1.3 V, bias start-up, DNL, INL, the residues at nominal, the codes at nominal) moved by less than their spread between runs.
+
+## Comparator input lines and out pin
+
+The drawn comparator tripped at +51.1 uV at tt against +6.9 uV on its schematic (section "Rows with every leaf drawn"). In the first drawing inn ran on the met1 line 0.45 um below the pair's diffusion and inp on the line 1.25 um below, so the extraction gave inn 1.150 fF to d1 + d2 and inp 1.023 fF. Both drains fall together while the pair integrates, and the 0.127 fF difference pulls inn further than inp. Both inputs float, so the difference stays as offset.
+
+The two lines now change places at the axis. On the left inn takes the near line and inp the far one, and on the right the reverse, so each input passes both drains at both distances. inn changes line on met1 at x = -0.5 um, and inp passes under it on li and rises at x = +0.5 um. Each finger's gate contacts whichever line carries its net at that x. Both inputs leave on the far line at y = -1.25 um, inp at the west edge and inn at the east edge.
+
+With both near segments 0.45 um from the diffusion, inn still took 0.027 fF more (1.100 against 1.074 fF). Its fingers sit in the middle of the row, where more drain strips lie within Magic's 8 um coupling halo of its gates. A scratch copy with the fingers ordered B B A A A A B B, extracted flat by Magic as signoff does, moved the difference to inp (1.101 against 1.073 fF). The near segment of inp therefore lies 0.35 um from the diffusion and that of inn 0.65 um, which leaves 0.006 fF. The met1 shield on vss between the diffusion and the lines was tried first on a scratch copy. With the lines as first drawn behind it, it left 0.029 fF, about what the fingers give, and added 4.4 fF to inn, against 1.0 fF for the lines as now drawn.
+
+out no longer leaves at the east edge beside inn. It rises from its channel track on met3 over the strobe line and turns east along the top edge to a met2 pin 3 um east of strobe. The met3 turn has an open arm to the west as long as the east one, because the east arm alone put 0.09 fF more on x1 than on x2.
+
+| Pin | Layer | Place (um) |
+|---|---|---|
+| inp | met1 | west edge, x = -24.0, y = -1.25 |
+| inn | met1 | east edge, x = 24.0, y = -1.25 |
+| strobe | met2 | top edge, x = 0, y = 21.0 |
+| out | met2 | top edge, x = 3.0, y = 21.0 |
+| vbn | met2 | bottom edge, x = 0, y = -6.0 |
+| vdd | met1 | top ring, y = 20.6 |
+| vss | met1 | bottom ring, y = -5.6 |
+
+The cell stays 48.0 x 27.0 um (x -24 to 24, y -6 to 21). Couplings from the extracted comparator (`make layout`, then `signoff extract signoff/comparator.toml comparator`), read from `build/extracted/comparator.spice`:
+
+| Extracted figure | First drawing | Now |
+|---|---|---|
+| inn to d1, to d2 | 0.072, 1.078 fF | 0.043, 1.046 fF |
+| inp to d1, to d2 | 1.017, 0.006 fF | 1.045, 0.037 fF |
+| inn to d1 + d2 | 1.150 fF | 1.089 fF |
+| inp to d1 + d2 | 1.023 fF | 1.083 fF |
+| inn, inp wiring | 13.68, 14.95 fF | 14.71, 14.81 fF |
+| inn to inp | 3.87 fF | 4.29 fF |
+| x1, x2 | 12.641, 12.641 fF | 13.054, 13.043 fF |
+| out | 8.37 fF | 10.15 fF |
+| wiring_fF | 137.3 fF | 139.5 fF |
+
+From out, outb and strobe the inputs see 2.5 aF (inn to strobe), 1.8 aF (inp to out) and 1.7 aF (inp to outb), as before. They are fringe terms across 6 um or more, and no digital line runs beside an input. The latch nodes x1 and x2 reach inn through the pair's gates with 0.036 and 0.041 fF, and inp with 0.012 and 0.006 fF.
+
+The trip point at tt, one run each at the nominal draw:
+
+| Comparator | offset_mv | Command |
+|---|---|---|
+| Extracted | +0.0165 | `signoff sim signoff/lastbit.toml comp_offset --corner tt --samples 0 -j 1` |
+| Schematic | +0.0069 | the same with `--schematic` |
+
+The drawn comparator now trips within one search step (about 11.7 uV) of its schematic. The 9.6 uV that remain were not traced further. inn and inp still differ by 0.11 fF to t and 0.26 fF to vbn.
+
+Other figures on the extracted comparator:
+
+- `signoff run signoff/comparator.toml -j 2` ends SIGNOFF PASS: DRC clean, 27 devices and 7 ports match, comparator_resolve 6.61 us at ss (3.47 to 6.61 us over tt, ss and ff), and the planted pair-order fault is still caught.
+- `signoff sim signoff/lastbit.toml comp_resolve --corner tt -j 1` decides both inputs right in 4.86 us.
+- `signoff sim signoff/lastbit.toml weights --corner ff --samples 0 -j 1` reads 234.1 fF for top_plate_parasitic, against 232.7 fF in the CI run on 940c82a (limit 250 fF).
