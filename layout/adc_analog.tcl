@@ -36,10 +36,10 @@ foreach cell {capdac bpswitch tpswitch comparator bias} { gds read $cell.gds }
 # Pins and fixed points inside the leaves, in their own coordinates, as their scripts draw them. The
 # switch pins lie inside the cells, so each is reached from above where the cell leaves room on
 # met2 and met3. LVS of the core refuses any that has moved.
-set comparator_pin(inn) {24.0 -0.45}
+set comparator_pin(inn) {24.0 -1.25}
 set comparator_pin(inp) {-24.0 -1.25}
 set comparator_pin(strobe) {0.0 21.0}
-set comparator_pin(out) {23.85 11.2}
+set comparator_pin(out) {3.0 21.0}
 set comparator_pin(vbn) {0.0 -6.0}
 set bias_vbn {0.0 2.8}
 set capdac_north 62.1      ;# outer edge of the top-plate bar
@@ -326,7 +326,7 @@ for {set bit 0} {$bit < 9} {incr bit} {
 set top_edge [expr {$comparator_y + 21.3}]
 foreach name {strobe out} pin_name {strobe comp} {
     set x [lindex $comparator_pin($name) 0]
-    wire metal2 $x [expr {$comparator_y + 20.8}] $x $top_edge 0.26
+    wire metal2 $x [expr {$comparator_y + 20.9}] $x $top_edge 0.4
     stack $x $top_edge 2 4
     paint_box metal4 [expr {$x - 0.2}] $top_edge [expr {$x + 0.2}] $north_edge
     label_box $pin_name metal4 [expr {$x - 0.2}] [expr {$north_edge - 0.4}] [expr {$x + 0.2}] $north_edge
