@@ -1,4 +1,4 @@
-lastbit comp_noise
+lastbit comp_noise: .noise estimate on the schematic core
 
 .include ../spice/adc_analog.spice
 
@@ -31,9 +31,10 @@ vstrobesrc strobesrc 0 pulse(0 {vdd} 100u 20n 20n 50u 200u)
 rstrobe strobesrc strobe 100
 
 * DEVICE UNDER TEST
-* adc_analog is placed first, so a seed draws its arrays and switches as in a conversion. The characterisation gives
-* it the schematic comparator even where the comparator is drawn, because the noise terms below name that cell's
-* devices and an extraction renames them. Wiring adds no noise, and the figure is an estimate either way.
+* This is a .noise estimate on the schematic. The characterisation runs the deck on spice/adc_analog.spice with the
+* five leaves from build/xschem even where the core or a leaf is drawn, because the noise terms and probes below
+* name the comparator's own devices and inner nets, which an extraction renames or flattens. Wiring adds no noise,
+* and under mismatch the draws are the schematic's, not those of a conversion on the extracted netlist.
 xdut vin vref vcm sample track strobe vss vss vss vss vss vss vss vss out vdd vss adc_analog
 cout out 0 5f
 

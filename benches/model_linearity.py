@@ -6,7 +6,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "model"))
 
-from characterise import CharacterisationError, characterise, environment  # noqa: E402
+from characterise import CharacterisationError, characterise, environment, report  # noqa: E402
 from convert import ConversionError, convert  # noqa: E402
 
 # RAMP
@@ -30,8 +30,7 @@ def main():
                           capture_output=True, text=True)
     if done.returncode != 0:
         raise ConversionError(f"linearity: {done.stderr.strip() or done.stdout.strip()}")
-    for name, value in summary.items():
-        print(f"{name} = {value:.6g}")
+    report(summary)
     print(f"conversions = {len(codes)}")
     print(done.stdout.strip())
 

@@ -5,7 +5,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "model"))
 
-from characterise import BENCHES, CharacterisationError, characterise, deck_body, environment, need, simulate  # noqa: E402
+from characterise import BENCHES, CharacterisationError, characterise, deck_body, environment, need, report, simulate  # noqa: E402
 from convert import STROBES, ConversionError, convert  # noqa: E402
 from residues import ResidueError, largest_difference, same_trials, slope, strobe_residues, trip_bracket  # noqa: E402
 
@@ -130,8 +130,7 @@ def main():
     shared = same_trials(transistors, quiet)
     same, _ = largest_difference(transistor_residues, model_residues, lsb, within=NEAR_LSB, only=shared)
 
-    for name, value in summary.items():
-        print(f"{name} = {value:.6g}")
+    report(summary)
     for level, from_model, from_quiet, from_transistors in zip(LEVELS, model, quiet, transistors):
         print(f"input {level} LSB: model {from_model} (noiseless {from_quiet}), transistors {from_transistors}")
     print(f"largest residue difference within {NEAR_LSB} LSB at input {LEVELS[conversion]} LSB, strobe {strobe + 1}: "

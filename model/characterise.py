@@ -26,18 +26,52 @@ def environment(name):
 
 
 # DECKS
-def deck_body(path, folder, top=True, text=None):
-    """The deck with the project's files read in, less its title, .end and the cell netlists that signoff supplies.
+SUBCIRCUIT = re.compile(r"^\s*\.subckt\s+(\S+)", re.I | re.M)
+LEAVES = ("capdac", "bpswitch", "tpswitch", "comparator", "bias")
 
-    text stands in for the file's own text, with includes still found beside path."""
+
+def subcircuits(text):
+    return {name.lower() for name in SUBCIRCUIT.findall(text)}
+
+
+def included(target, supplied):
+    """Whether a deck's include of target is read into a characterisation deck.
+
+    supplied names the subcircuits of the netlist that the deck runs on. ngspice keeps the first definition of a
+    subcircuit and only warns, and the deck comes first, so a file is left out where that netlist defines every
+    subcircuit the file does. A file that would redefine only some of them stops the characterisation."""
+    if not target.is_file():
+        hint = ": run make netlists" if "build/xschem" in str(target) else ""
+        raise CharacterisationError(f"a deck includes {target}, which is missing{hint}")
+    defined = subcircuits(target.read_text())
+    if defined and defined <= supplied:
+        return False
+    if defined & supplied:
+        raise CharacterisationError(f"{target} defines {', '.join(sorted(defined & supplied))} as the netlist does, "
+                                    f"and {', '.join(sorted(defined - supplied))} as well")
+    return True
+
+
+def deck_body(path, folder, top=True, text=None, netlist=None):
+    """The deck with the project's files read in, less its title, .end and the subcircuits that the netlist holds.
+
+    text stands in for the file's own text, with includes still found beside path. netlist is the run's own
+    ($SIGNOFF_NETLIST) unless given."""
+    netlist = Path(netlist or environment("SIGNOFF_NETLIST"))
+    if not netlist.is_file():
+        raise CharacterisationError(f"no netlist {netlist}")
+    return inline(path, folder, subcircuits(netlist.read_text()), top, text)
+
+
+def inline(path, folder, supplied, top=True, text=None):
     lines = (path.read_text() if text is None else text).split("\n")[1 if top else 0:]
     body = []
     for line in lines:
         include = re.match(r"\s*\.include\s+(\S+)", line, re.I)
         if include:
-            target = (path.parent / include[1]).resolve()
-            if "build/xschem" not in str(target):
-                body.append(deck_body(target, folder, top=False))
+            target = (path.parent / include[1].strip("\"'")).resolve()
+            if included(target, supplied):
+                body.append(inline(target, folder, supplied, top=False))
             continue
         # The header sets vdd and vref for the corner. A parameter defined twice can lose its last value in ngspice,
         # so the deck's own defaults for them are dropped.
@@ -130,28 +164,30 @@ def droop(folder, vref):
     return rate, drifts_lsb
 
 
-def schematic_comparator(folder):
-    """The run's netlist with the schematic comparator in place of the one that signoff supplies.
+NOISE_SOURCE = "comp_noise is a .noise estimate on the schematic core (spice/adc_analog.spice, leaves from build/xschem)"
 
-    The noise terms name the pair's and tail's own devices, which an extracted comparator renames. Wiring adds no
-    noise, so the estimate is taken on the schematic's devices inside the otherwise unchanged netlist."""
-    supplied = Path(environment("SIGNOFF_NETLIST")).read_text()
-    cell = re.compile(r"^\.subckt\s+comparator\s.*?^\.ends\b[^\n]*\n?", re.I | re.M | re.S)
-    if len(cell.findall(supplied)) != 1:
-        raise CharacterisationError("the run's netlist does not hold exactly one comparator")
-    schematic = ROOT / "build" / "xschem" / "comparator.spice"
-    if not schematic.is_file():
-        raise CharacterisationError(f"no {schematic}: run make netlists")
+
+def schematic_core(folder):
+    """spice/adc_analog.spice with the five schematic leaves, the netlist of the noise estimate.
+
+    The noise terms name the pair's and tail's own devices and probe the comparator's inner nets, which neither an
+    extracted comparator nor a flat extracted core keeps. Wiring adds no noise, so the estimate is taken on the
+    schematic whatever signoff supplies."""
+    parts = [ROOT / "spice" / "adc_analog.spice"] + [ROOT / "build" / "xschem" / f"{leaf}.spice" for leaf in LEAVES]
+    missing = [str(part) for part in parts if not part.is_file()]
+    if missing:
+        raise CharacterisationError(f"no {', '.join(missing)} for the noise estimate: run make netlists")
     folder.mkdir(parents=True, exist_ok=True)
-    path = folder / "cells_schematic_comparator.spice"
-    path.write_text(cell.sub("", supplied) + "\n" + schematic.read_text())
+    path = folder / "schematic_core.spice"
+    path.write_text("\n".join(part.read_text() for part in parts))
     return path
 
 
 def noise(folder):
-    """The comparator's input noise over its integration time, a .noise estimate on the schematic comparator."""
-    deck = deck_body(BENCHES / "comp_noise.sp", folder)
-    figures = simulate("comp_noise", deck, folder, schematic_comparator(folder))
+    """The comparator's input noise over its integration time, a .noise estimate on the schematic core."""
+    netlist = schematic_core(folder)
+    deck = deck_body(BENCHES / "comp_noise.sp", folder, netlist=netlist)
+    figures = simulate("comp_noise", deck, folder, netlist)
     (noise_uv,) = need(figures, "comp_noise", "noise_uv")
     return noise_uv * 1e-6
 
@@ -174,11 +210,16 @@ def characterise(folder):
     return path, summary
 
 
+def report(summary):
+    for name, value in summary.items():
+        print(f"{name} = {value:.6g}")
+    print(NOISE_SOURCE)
+
+
 if __name__ == "__main__":
     try:
         path, summary = characterise(Path(environment("SIGNOFF_DIR")) / "characterisation")
     except CharacterisationError as error:
         sys.exit(f"characterisation: {error}")
-    for name, value in summary.items():
-        print(f"{name} = {value:.6g}")
+    report(summary)
     print(f"parameters in {path}")

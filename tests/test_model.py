@@ -194,34 +194,75 @@ def test_same_trials_stop_at_the_first_other_decision():
         same_trials([1, 2], [1])
 
 
-EXTRACTED = """* cells of the run
-.subckt capdac top bot0 vss
-c1 top bot0 1f
-.ends capdac
-.subckt comparator inp inn strobe out vbn vdd vss
-m0 a b c d sky130_fd_pr__nfet_01v8 w=1 l=1
-.ends comparator
-.subckt bias vbn vdd vss
-r1 vbn vss 1meg
-.ends bias
-"""
+# DECKS ON THE RUN'S NETLIST
+LEAVES_NETLIST = ROOT / "tests/cases/model_cells_leaves.spice"
+CORE_NETLIST = ROOT / "tests/cases/model_cells_core.spice"
+BENCHES = ROOT / "benches"
 
 
-def test_noise_netlist_takes_the_schematic_comparator(monkeypatch, tmp_path):
-    supplied = tmp_path / "cells.spice"
-    supplied.write_text(EXTRACTED)
-    monkeypatch.setenv("SIGNOFF_NETLIST", str(supplied))
-    text = characterise.schematic_comparator(tmp_path / "noise").read_text()
-    assert "m0 a b c d" not in text
-    assert ".subckt capdac" in text and ".ends bias" in text
+def defined(text):
+    return re.findall(r"^\.subckt\s+(\S+)", text, re.M | re.I)
+
+
+def test_leaves_netlist_keeps_the_hand_written_core(tmp_path):
+    for deck in ("weights.sp", "droop.sp", "adc_dc.sp"):
+        body = characterise.deck_body(BENCHES / deck, tmp_path, netlist=LEAVES_NETLIST)
+        assert "adc_analog" in defined(body)
+        assert not set(defined(body)) & set(characterise.LEAVES)
+    assert "xsw8 bot8 vin vref sample dac7 vdd vss bpswitch" in body
+
+
+def test_core_netlist_takes_the_core_from_the_netlist(tmp_path):
+    assert defined(characterise.deck_body(BENCHES / "weights.sp", tmp_path, netlist=CORE_NETLIST)) == []
+    body = characterise.deck_body(BENCHES / "droop.sp", tmp_path, netlist=CORE_NETLIST)
+    assert "adc_analog" not in defined(body) and "capdac" not in defined(body)
+    assert "xsw8 bot8" not in body
+    body = characterise.deck_body(BENCHES / "adc_dc.sp", tmp_path, netlist=CORE_NETLIST)
+    assert "adc" in defined(body) and "adc_analog" not in defined(body)
+
+
+def test_included_by_the_netlist_it_runs_on():
+    core = ROOT / "spice/adc_analog.spice"
+    assert characterise.included(core, {"capdac", "bpswitch", "tpswitch", "comparator", "bias"})
+    assert not characterise.included(core, {"adc_analog", "capdac"})
+    assert not characterise.included(ROOT / "build/xschem/capdac.spice", {"adc_analog", "capdac"})
+    assert characterise.included(ROOT / "build/xschem/comparator.spice", {"adc_analog", "capdac"})
+    assert characterise.included(BENCHES / "codes.inc", {"adc_analog"})
+
+
+def test_missing_include_fails(tmp_path):
+    deck = "lastbit missing\n.include ../spice/absent.spice\nxdut a b absent\n.end\n"
+    with pytest.raises(characterise.CharacterisationError):
+        characterise.deck_body(BENCHES / "weights.sp", tmp_path, text=deck, netlist=LEAVES_NETLIST)
+    with pytest.raises(characterise.CharacterisationError):
+        characterise.deck_body(BENCHES / "weights.sp", tmp_path, netlist=tmp_path / "absent.spice")
+
+
+def test_file_redefining_part_of_the_netlist_fails(tmp_path):
+    both = tmp_path / "both.spice"
+    both.write_text(".subckt capdac top vss\n.ends capdac\n.subckt extra a b\n.ends extra\n")
+    with pytest.raises(characterise.CharacterisationError):
+        characterise.included(both, {"capdac"})
+
+
+# NOISE NETLIST
+def test_noise_netlist_is_the_schematic_core(monkeypatch, tmp_path):
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(CORE_NETLIST))
+    text = characterise.schematic_core(tmp_path / "noise").read_text()
+    assert sorted(defined(text)) == sorted(("adc_analog",) + characterise.LEAVES)
     assert "XM1 d1 inp t vss sky130_fd_pr__nfet_01v8_lvt" in text
-    assert len(re.findall(r"^\.subckt comparator ", text, re.M)) == 1
+    assert "xcmp_d1" not in text
+    body = characterise.deck_body(BENCHES / "comp_noise.sp", tmp_path, netlist=tmp_path / "noise/schematic_core.spice")
+    assert defined(body) == []
+    assert "onoise.m.xdut.xcmp.xm1.msky130_fd_pr__nfet_01v8_lvt" in body
 
 
-def test_noise_netlist_without_one_comparator_fails(monkeypatch, tmp_path):
-    supplied = tmp_path / "cells.spice"
-    monkeypatch.setenv("SIGNOFF_NETLIST", str(supplied))
-    for text in (EXTRACTED.replace("comparator", "other"), EXTRACTED + EXTRACTED):
-        supplied.write_text(text)
-        with pytest.raises(characterise.CharacterisationError):
-            characterise.schematic_comparator(tmp_path / "noise")
+def test_noise_netlist_without_a_leaf_fails(monkeypatch, tmp_path):
+    (tmp_path / "spice").mkdir()
+    (tmp_path / "spice/adc_analog.spice").write_text((ROOT / "spice/adc_analog.spice").read_text())
+    (tmp_path / "build/xschem").mkdir(parents=True)
+    for leaf in characterise.LEAVES[:-1]:
+        (tmp_path / f"build/xschem/{leaf}.spice").write_text((ROOT / f"build/xschem/{leaf}.spice").read_text())
+    monkeypatch.setattr(characterise, "ROOT", tmp_path)
+    with pytest.raises(characterise.CharacterisationError, match="bias.spice"):
+        characterise.schematic_core(tmp_path / "noise")
