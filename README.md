@@ -52,8 +52,8 @@ The datasheet (`doc/datasheet.md`) gives every row with its corner and margin, t
 
 | Command | What it does |
 |---|---|
-| `make` | Netlists the five leaf schematics with xschem, draws the five leaves with Magic, synthesises the logic with Yosys, writes its gate-level SPICE and compiles the RTL for d_cosim, all into `build/` |
-| `make layout` | Runs the five scripts in `layout/` in Magic, each writing `build/layout/CELL.gds` and printing its placement (the array's common-centroid map and bit centroids, the pair's strip nets and centroids) |
+| `make` | Netlists the five leaf schematics with xschem, draws the five leaves and the core with Magic, synthesises the logic with Yosys, writes its gate-level SPICE and compiles the RTL for d_cosim, all into `build/` |
+| `make layout` | Runs the six scripts in `layout/` in Magic, each writing `build/layout/CELL.gds` and printing its placement (the array's common-centroid map and bit centroids, the pair's strip nets and centroids, the core's size), and the core's LEF |
 | `make adc` | The main job: adc_dc at the typical corner, printing the eight codes and the error |
 | `make -j4 crossings` | Outside CI: bias_startup, comp_resolve, droop and adc_dc at the five crossings, logs in `build/crossings/` (about 9 minutes) |
 | `make model-mismatch` | Outside CI: model_match at tt on mismatch seeds 1 to 5 (MISMATCH_SAMPLES), every sample's codes, residues and trip point in `build/mismatch/model_match.log` |
@@ -71,7 +71,7 @@ The datasheet (`doc/datasheet.md`) gives every row with its corner and margin, t
 | signoff | The project's sign-off. It runs every bench at every corner its rows name and judges each figure against the specification's limits. For each drawn leaf it also runs DRC, LVS and the extraction. Only its last line SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list in `signoff/pending` |
 | ngspice 45 with d_cosim | Every bench. The RTL runs in Icarus inside ngspice |
 | xschem | Netlists of the leaf schematics, with the PDK's xschemrc |
-| Magic | Draws the five leaves with the PDK's device generators, and extracts them for LVS and the benches (through signoff) |
+| Magic | Draws the five leaves with the PDK's device generators and the core from the leaves, writes the core's LEF, and extracts them for LVS and the benches (through signoff) |
 | Netgen | LVS (through signoff) |
 | KLayout | DRC (through signoff) and the layout plot |
 | Icarus Verilog | The RTL through d_cosim, the real-number model and the logic bench |
@@ -93,20 +93,29 @@ The datasheet (`doc/datasheet.md`) gives every row with its corner and margin, t
 | `benches/` | Plain ngspice decks, one per bench, the command benches of the model (`model_linearity.py`, `model_match.py` with `model_codes.sv`) and the logic bench (`logic_bench.py` with `logic_bench.sv`) |
 | `signoff/` | The sign-off configurations (`lastbit.toml` for the ADC, and one for each drawn leaf: `capdac.toml`, `comparator.toml`, `tpswitch.toml`, `bpswitch.toml`, `bias.toml`), the locked limits and the open items. `crossings/corners.toml` adds the crossings and is run only by `make crossings` |
 | `tests/` | pytest tests, test inputs in `tests/cases/`, planted faults in `tests/faults/` |
-| `layout/` | One Magic script for each leaf: `capdac.tcl`, `comparator.tcl`, `tpswitch.tcl`, `bpswitch.tcl`, `bias.tcl` |
+| `layout/` | One Magic script for each leaf (`capdac.tcl`, `comparator.tcl`, `tpswitch.tcl`, `bpswitch.tcl`, `bias.tcl`) and one for the core (`adc_analog.tcl`) |
 | `doc/` | The datasheet with its plots and `datasheet_plots.py`, which makes them, the design review, the design notes, the crossings, and the layout pictures with `layout_plot.py`, which makes them |
 
 ## Layout
 
-Every leaf is drawn by a short Magic script of its own in `layout/`, which places the PDK's own devices (through Magic's device generators, or as painted MIM units in the array) and paints the wiring itself. Each has a configuration of kind analog in `signoff/` with DRC, LVS and its rows on its extracted netlist, and `signoff/lastbit.toml` simulates all five extractions inside the hand-written adc_analog. Extraction is of capacitance only. The wiring figures below are pex's from the CI run, and the sizes are the scripts' own.
+The analog core adc_analog is one macro, drawn by `layout/adc_analog.tcl`, which places the five drawn leaves by instance and paints the routes between them. Every leaf is drawn by a short Magic script of its own in `layout/`, which places the PDK's own devices (through Magic's device generators, or as painted MIM units in the array) and paints the wiring itself. The core and each leaf have a configuration of kind analog in `signoff/` with DRC, LVS and its rows on its extracted netlist, and `signoff/lastbit.toml` simulates the core extracted flat, wiring between the leaves included, wherever a bench instantiates adc_analog. Extraction is of capacitance only. The wiring figures below are pex's from the CI run, and the sizes are the scripts' own.
 
-| Leaf | Size | Wiring (pex) | Row of its own configuration |
+| Cell | Size | Wiring (pex) | Row of its own configuration |
 |---|---|---|---|
+| adc_analog | 250.0 x 160.0 um | see the datasheet | dc_codes_typical at tt, and the digital coupling difference (ours) |
 | capdac | 105.5 x 69.6 um | 665.7 fF | top_plate_droop at ff |
-| comparator | 48.0 x 27.0 um | 137.3 fF | comparator_resolve at tt, ss, ff |
+| comparator | 48.0 x 27.0 um | 139.5 fF | comparator_resolve at tt, ss, ff |
 | tpswitch | 5.2 x 7.8 um | 8.3 fF | top_plate_droop at ff, 1.1 V, 30 samples, mean + 3 sigma |
 | bpswitch | 20.7 x 11.0 um | 50.1 fF | dc_codes_typical at tt |
 | bias | 119.9 x 34.6 um | 103.2 fF | bias_startup at tt, ss, ff |
+
+### Analog core
+
+![Analog core](doc/adc_analog_layout.png)
+
+The signal array lies east of the comparator and the reference array west of it, each turned a quarter so that its met4 top-plate bar faces the comparator. The reference array and its top-plate switch are the exact mirror of the signal array and its switch about the comparator's axis, so top and ref each run 11.5 um of met4 from the bar to a via stack beside the comparator's input pin, and each switch sits just above its route and drops onto it from its own top strip. The nine bottom-plate switches stand in a column along the signal array's buses at the array's column-pair pitch (11.86 um), so that every bot stub crosses the bus region on met2 in a band where the array has no bit lines. The reference array's ten buses are all tied to vss. The bias lies under the signal side, with vbn on one met2 line on the axis up to the comparator's tail.
+
+No digital line runs beside top or ref. strobe and comp leave the comparator's top edge on met4 straight to the north edge, each track line runs north on met4 4.5 um from its switch's top strip and joins its mirror above the arrays, and the dac lines leave the switch column eastward on met3. vdd and vss run as two rings (met3 north and south, met4 east and west). The pins are on the north edge (met4, vss on met3) and the east edge (dac7 to dac0 on met3), as the datasheet's pin table gives them. The script reads the leaves' GDS, so the Makefile redraws the core whenever a leaf changes, and Magic writes its LEF (`build/layout/adc_analog.lef`) beside the GDS.
 
 ### Capacitor array
 
