@@ -7,7 +7,7 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists layout layout-plots check test signoff adc crossings model-mismatch datasheet clean
+.PHONY: all netlists layout layout-plots check test signoff adc crossings model-mismatch enob datasheet clean
 
 all: netlists layout logic
 
@@ -80,6 +80,22 @@ model-mismatch: all
 	  grep -E '^(input|largest|trip|[a-z_]+ = )' "$$log" | tee -a $(MISMATCH_RUN).log; \
 	done; \
 	grep -h '^row ' $(MISMATCH_RUN).log || echo "model_match: no row printed, see $(MISMATCH_RUN).log"; \
+	exit $$status
+
+# ENOB ON TRANSISTORS
+# Outside CI. 16 runs at tt each convert 8 consecutive samples of one 128-sample sine, part N starting at sample 8N,
+# and scripts/sine_record.py joins their codes in order. A run that printed no codes fails the target.
+ENOB_CONFIG := signoff/enob/sine.toml
+ENOB_PARTS := 0,1,2,3,4,5,6,7,8,9,10,11,12,13,14,15
+ENOB_JOBS ?= 8
+ENOB_RUN := build/enob/adc_sine
+
+enob: all
+	@mkdir -p build/enob
+	@status=0; \
+	signoff sim $(ENOB_CONFIG) adc_sine --corner tt --at part=$(ENOB_PARTS) -j $(ENOB_JOBS) --samples 0 --out $(ENOB_RUN) > $(ENOB_RUN).log 2>&1 || status=1; \
+	$(PYTHON) scripts/sine_record.py $(ENOB_RUN)/spec/adc_sine | tee -a $(ENOB_RUN).log; \
+	[ $${PIPESTATUS[0]} -eq 0 ] || status=1; \
 	exit $$status
 
 # DATASHEET PLOTS

@@ -1,3 +1,4 @@
+import math
 import os
 import subprocess
 import sys
@@ -15,6 +16,13 @@ CONVERSIONS = 20480
 FROM_LSB = -2.0
 TO_LSB = 258.0
 
+# SINE
+# 397 cycles, a prime, in 4096 samples, so every sample falls on its own phase. The sine spans 6 to 250 LSB.
+SAMPLES = 4096
+CYCLES = 397
+CENTRE_LSB = 128.0
+AMPLITUDE_LSB = 122.0
+
 
 def main():
     folder = Path(environment("SIGNOFF_DIR"))
@@ -24,16 +32,27 @@ def main():
     step = (TO_LSB - FROM_LSB) / CONVERSIONS
     inputs = [lsb * (FROM_LSB + step * (index + 0.5)) for index in range(CONVERSIONS)]
     codes = convert(parameters, inputs, vref, folder / "ramp")
+    phases = [2 * math.pi * CYCLES * index / SAMPLES for index in range(SAMPLES)]
+    sine = convert(parameters, [lsb * (CENTRE_LSB + AMPLITUDE_LSB * math.sin(phase)) for phase in phases],
+                   vref, folder / "sine")
 
-    # LINEARITY
-    done = subprocess.run([sys.executable, str(ROOT / "scripts/linearity.py"), str(folder / "ramp/codes.txt")],
-                          capture_output=True, text=True)
-    if done.returncode != 0:
-        raise ConversionError(f"linearity: {done.stderr.strip() or done.stdout.strip()}")
+    # LINEARITY AND SPECTRUM
+    linearity = script("linearity.py", folder / "ramp/codes.txt", "--ramp", FROM_LSB, step)
+    spectrum = script("spectrum.py", folder / "sine/codes.txt", "--cycles", CYCLES, "--samples", SAMPLES)
     for name, value in summary.items():
         print(f"{name} = {value:.6g}")
     print(f"conversions = {len(codes)}")
-    print(done.stdout.strip())
+    print(linearity)
+    print(f"sine_conversions = {len(sine)}")
+    print(spectrum)
+
+
+def script(name, *arguments):
+    done = subprocess.run([sys.executable, str(ROOT / "scripts" / name), *map(str, arguments)],
+                          capture_output=True, text=True)
+    if done.returncode != 0:
+        raise ConversionError(f"{name}: {done.stderr.strip() or done.stdout.strip()}")
+    return done.stdout.strip()
 
 
 if __name__ == "__main__":

@@ -82,6 +82,25 @@ def code_density(codes, bits=BITS, min_hits=MIN_HITS):
     )
 
 
+# STATIC ERRORS
+def missing_codes(hits, bits=BITS):
+    """Codes that the record never reached."""
+    return int(np.count_nonzero(np.asarray(hits)[: 2**bits] == 0))
+
+
+def end_errors(hits, start_lsb, step_lsb, bits=BITS):
+    """Offset and full-scale error in LSB of a ramp from start_lsb in equal steps of step_lsb.
+
+    Transition k lies after the record's inputs below it, sum(hits[:k]) of them, against its ideal place at k LSB."""
+    if not step_lsb > 0:
+        raise RecordError(f"ramp step of {step_lsb} LSB, it must be positive")
+    top = 2**bits - 1
+    below = np.cumsum(np.asarray(hits))
+    first = start_lsb + step_lsb * below[0]
+    last = start_lsb + step_lsb * below[top - 1]
+    return float(first - 1), float(last - top)
+
+
 def dnl_bound(hits, sigmas=4.5, bits=BITS):
     """Largest |DNL| an ideal quantizer reads from these hits: one hit of rounding plus `sigmas` of counting noise (0 for a noiseless ramp)."""
     top = 2**bits - 1
@@ -112,10 +131,14 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="DNL and INL of an 8-bit ADC from a code-density ramp record.")
     parser.add_argument("record", help="output codes, one integer a line")
     parser.add_argument("--min-hits", type=int, default=MIN_HITS, help="least average hits a code (default %(default)s)")
+    parser.add_argument("--ramp", type=float, nargs=2, metavar=("START", "STEP"),
+                        help="the ramp's start and step in LSB, for the offset and full-scale errors")
     args = parser.parse_args(argv)
 
     try:
         result = code_density(read_record(args.record), min_hits=args.min_hits)
+        if args.ramp:
+            offset_error, full_scale_error = end_errors(result.hits, *args.ramp)
     except RecordError as error:
         print(f"linearity: {error}", file=sys.stderr)
         return 1
@@ -125,6 +148,10 @@ def main(argv=None):
     print(f"dnl_code = {result.dnl_code}")
     print(f"inl_code = {result.inl_code}")
     print(f"hits_min = {result.hits_min}")
+    print(f"missing_codes = {missing_codes(result.hits)}")
+    if args.ramp:
+        print(f"offset_error_lsb = {offset_error:.4f}")
+        print(f"full_scale_error_lsb = {full_scale_error:.4f}")
     return 0
 
 

@@ -10,7 +10,7 @@ CASES = ROOT / "tests" / "cases"
 SCRIPT = ROOT / "scripts" / "linearity.py"
 
 sys.path.insert(0, str(ROOT / "scripts"))
-from linearity import RecordError, code_density, dnl_bound  # noqa: E402
+from linearity import RecordError, code_density, dnl_bound, end_errors, missing_codes  # noqa: E402
 
 IDEAL_WEIGHTS = [2**bit for bit in range(8)]
 IDEAL_TRANSITIONS = np.arange(1.0, 256.0)
@@ -156,6 +156,59 @@ def test_missing_code_reads_minus_one():
     assert result.dnl_code == 100
 
 
+def test_missing_codes_counted():
+    assert missing_codes(code_density(flash(ramp(1 / 64), IDEAL_TRANSITIONS)).hits) == 0
+    assert missing_codes(code_density(flash(ramp(1 / 64), with_errors({100: -1.0, 101: 1.0}))).hits) == 1
+    assert missing_codes(code_density(sar(ramp(1 / 64), [1, 2, 4, 8, 32, 16, 64, 128])).hits) == 64
+
+
+# OFFSET AND FULL-SCALE ERROR
+# ramp() puts input i at start + step * i, which end_errors reads as a ramp from start - step / 2.
+def end_errors_of(transitions, step=1 / 64, start=-1.0, stop=257.0):
+    result = code_density(flash(ramp(step, start, stop), transitions))
+    return end_errors(result.hits, start - step / 2, step)
+
+
+def test_ideal_end_errors_within_a_step():
+    offset_error, full_scale_error = end_errors_of(IDEAL_TRANSITIONS, step=1 / 64.37)
+    assert abs(offset_error) <= 1 / 64.37
+    assert abs(full_scale_error) <= 1 / 64.37
+
+
+@pytest.mark.parametrize(
+    "first, last",
+    [
+        (1.3, 255.3),  # offset alone
+        (1.0, 255.5),  # gain alone
+        (1 - 0.01626, 255.664),  # the published design's pair
+        (0.6, 254.2),
+    ],
+)
+def test_end_errors_follow_the_end_transitions(first, last):
+    transitions = np.linspace(first, last, 255)
+    offset_error, full_scale_error = end_errors_of(transitions, step=1 / 256, stop=258.0)
+    assert offset_error == pytest.approx(first - 1, abs=1 / 256)
+    assert full_scale_error == pytest.approx(last - 255, abs=1 / 256)
+
+
+def test_end_errors_need_a_rising_ramp():
+    hits = code_density(flash(ramp(1 / 64), IDEAL_TRANSITIONS)).hits
+    with pytest.raises(RecordError, match="positive"):
+        end_errors(hits, -1.0, 0.0)
+
+
+def test_command_line_prints_end_errors(tmp_path):
+    record = tmp_path / "record.txt"
+    np.savetxt(record, flash(ramp(1 / 100), np.linspace(1.25, 254.5, 255)), fmt="%d")
+
+    done = run(record, "--ramp", -1.0 - 1 / 200, 1 / 100)
+    assert done.returncode == 0, done.stderr
+    printed = figures(done.stdout)
+    assert printed["offset_error_lsb"] == pytest.approx(0.25, abs=0.01)
+    assert printed["full_scale_error_lsb"] == pytest.approx(-0.5, abs=0.01)
+    assert printed["missing_codes"] == 0
+
+
 # RECORDS REFUSED
 @pytest.mark.parametrize("start, stop", [(-1.0, 200.0), (50.0, 257.0), (1.5, 254.5)])
 def test_truncated_record_fails(start, stop):
@@ -195,7 +248,7 @@ def test_command_line_prints_figures(tmp_path):
     done = run(record)
     assert done.returncode == 0, done.stderr
     printed = figures(done.stdout)
-    assert list(printed) == ["dnl_lsb", "inl_lsb", "dnl_code", "inl_code", "hits_min"]
+    assert list(printed) == ["dnl_lsb", "inl_lsb", "dnl_code", "inl_code", "hits_min", "missing_codes"]
     assert printed["dnl_lsb"] == pytest.approx(0.4497, abs=0.005)
     assert printed["inl_lsb"] == pytest.approx(0.4119, abs=0.005)
     assert printed["dnl_code"] == 190
