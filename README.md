@@ -32,7 +32,17 @@ The comparator's second input floats on a second capdac, sampled from vcm by a s
 | Model against transistors, codes of the eight inputs (1 LSB) | 0 LSB at every corner | model and transistors |
 | Logic bench, reset test, routing, setup and hold slack | 0 failures, 0 unknowns, 0 violations, 49993 ns and 0.209 ns | RTL, routed logic |
 
-The datasheet (`doc/datasheet.md`) gives every row with its corner and margin, the rows of our own, the offset and the droop under mismatch, the model's parameters, the array's weights, the noise estimate and the curves.
+ENOB, the end errors and the figure of merit have no limit in the specification. model_linearity prints them at every corner in CI, and the figures below come from runs outside the CI run above, both on commit 7b9a45c. The datasheet sets them beside the published design's own.
+
+| Figure | Result | From |
+|---|---|---|
+| ENOB, coherent sine of 4096 samples | 7.79 bits tt, 7.81 ss, 7.74 ff | model, `signoff sim signoff/lastbit.toml model_linearity` at each corner |
+| ENOB, coherent sine of 128 samples at tt | 8.01 bits | transistors, the five extracted leaves inside the hand-written adc_analog, `make enob ENOB_JOBS=4` |
+| Offset and full-scale error | -0.080 and -0.110 LSB (ff, the largest) | model, the same runs |
+| Missing codes | 0 at every corner | model, the same runs |
+| Figure of merit, P / (2^ENOB fs), tt | 491 fJ a conversion step | the power row and the transistors' ENOB |
+
+The datasheet (`doc/datasheet.md`) gives every row with its corner and margin, the rows of our own, the offset and the droop under mismatch, the model's parameters, ENOB and the end errors beside the published design, the array's weights, the noise estimate and the curves.
 
 ## Changes from the published design
 
@@ -57,6 +67,7 @@ The datasheet (`doc/datasheet.md`) gives every row with its corner and margin, t
 | `make adc` | The main job: adc_dc at the typical corner, printing the eight codes and the error |
 | `make -j4 crossings` | Outside CI: bias_startup, comp_resolve, droop and adc_dc at the five crossings, logs in `build/crossings/` (about 9 minutes) |
 | `make model-mismatch` | Outside CI: model_match at tt on mismatch seeds 1 to 5 (MISMATCH_SAMPLES), every sample's codes, residues and trip point in `build/mismatch/model_match.log` |
+| `make enob` | Outside CI: a coherent sine of 128 samples at tt on the whole ADC on transistors, in 16 runs of 8 conversions (ENOB_JOBS at a time, 8 by default), then ENOB, SINAD and the 128 codes from `scripts/sine_record.py`, all in `build/enob/adc_sine.log` (under 5 minutes with four at a time) |
 | `make logic-bench` | The self-checking logic bench and reset test around the model, in Icarus |
 | `make logic-flow` | The conversion logic through the stock OpenROAD flow on sky130hd, then OpenSTA at the slow and fast Liberty |
 | `make datasheet` | Outside CI, after `signoff run signoff/lastbit.toml`: the datasheet's plots from the run folders (needs matplotlib) |
@@ -89,9 +100,9 @@ The datasheet (`doc/datasheet.md`) gives every row with its corner and margin, t
 | `spice/` | Hand-written levels above the leaves: adc_analog, adc (logic through d_cosim) and adc_gates (logic as kit cells) |
 | `rtl/`, `syn/` | The conversion logic, its synthesis and its flow script (`logic_flow.py` with the flow's configuration, SDC and timing script) |
 | `model/` | The real-number model (`adc_model.sv`), its characterisation at a corner (`characterise.py`), the Icarus run that converts a list of inputs (`convert.py`), the reading of top - ref before each strobe (`residues.py`) and the ideal parameters of the logic bench (`ideal.params`) |
-| `scripts/` | `gates_to_spice.py`, which types the mapped netlist out as SPICE, and `linearity.py`, which gives DNL and INL from a code-density record |
+| `scripts/` | `gates_to_spice.py`, which types the mapped netlist out as SPICE, `linearity.py`, which gives DNL, INL, missing codes and the end errors from a code-density record, `spectrum.py`, which gives SINAD and ENOB from a coherent sine record, and `sine_record.py`, which joins the codes of the `make enob` runs |
 | `benches/` | Plain ngspice decks, one per bench, the command benches of the model (`model_linearity.py`, `model_match.py` with `model_codes.sv`) and the logic bench (`logic_bench.py` with `logic_bench.sv`) |
-| `signoff/` | The sign-off configurations (`lastbit.toml` for the ADC, and one for each drawn leaf: `capdac.toml`, `comparator.toml`, `tpswitch.toml`, `bpswitch.toml`, `bias.toml`), the locked limits and the open items. `crossings/corners.toml` adds the crossings and is run only by `make crossings` |
+| `signoff/` | The sign-off configurations (`lastbit.toml` for the ADC, and one for each drawn leaf: `capdac.toml`, `comparator.toml`, `tpswitch.toml`, `bpswitch.toml`, `bias.toml`), the locked limits and the open items. `crossings/corners.toml` adds the crossings and is run only by `make crossings`, and `enob/sine.toml` adds the adc_sine bench, run only by `make enob` |
 | `tests/` | pytest tests, test inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `layout/` | One Magic script for each leaf: `capdac.tcl`, `comparator.tcl`, `tpswitch.tcl`, `bpswitch.tcl`, `bias.tcl` |
 | `doc/` | The datasheet with its plots and `datasheet_plots.py`, which makes them, the design review, the design notes, the crossings, and the layout pictures with `layout_plot.py`, which makes them |

@@ -127,6 +127,65 @@ model_match converts 14 inputs on transistors and in the model at every corner: 
 | Codes, 14 inputs, model against transistors | equal | the noiseless model equal at all 14, the noisy model one code apart at one code centre in every seed |
 | top_ratio, weights deck against conversions | 0.9135 / 0.9113 | moves alike in both, within 2e-6 |
 
+## ENOB and end errors
+
+We convert a coherent sine in two ways:
+
+- Through the model, model_linearity converts 4096 samples that hold 397 cycles (a prime, so every sample falls on its own phase), from 6 to 250 LSB, right after its ramp and with the same characterisation and seeded noise. CI runs it at tt, ss and ff.
+- On transistors, `make enob` converts 128 samples that hold 13 cycles at tt, in 16 runs of the adc_sine deck that convert 8 consecutive samples each. Run N starts its source, a real sine, at the phase of sample 8N at the instant track first falls, so the input moves during sampling as it does in use. `scripts/sine_record.py` joins the 16 runs' codes in order and fails if any run printed none.
+
+`scripts/spectrum.py` takes SINAD from every bin but DC and the tone, and ENOB as (SINAD - 1.76 dB) / 6.02 dB, with no correction to full scale. Both sines sit at -0.42 dBFS, where an ideal 8-bit quantiser reads 7.91 bits on the 4096 samples and 8.03 bits on the 128. A record that is short, not coherent or not made of codes fails with an error.
+
+Offset error and full-scale error follow the published design's definitions: the first transition (code 0 to 1) against its ideal place at 1 LSB, and the last (254 to 255) against 255 LSB, in LSB of vref / 256. Both transitions are placed from the ramp's hit counts, so the ramp's step of 0.0127 LSB sets their resolution.
+
+| Figure | tt | ss | ff | From |
+|---|---|---|---|---|
+| ENOB, 4096 samples | 7.79 bits | 7.81 bits | 7.74 bits | model |
+| SINAD, 4096 samples | 48.63 dB | 48.76 dB | 48.37 dB | model |
+| ENOB, 128 samples | 8.01 bits (SINAD 49.99 dB) | | | transistors, extracted leaves |
+| Offset error | -0.067 LSB | -0.067 LSB | -0.080 LSB | model |
+| Full-scale error | -0.098 LSB | -0.085 LSB | -0.110 LSB | model |
+| Missing codes, 20480 conversions | 0 | 0 | 0 | model |
+
+The model's figures come from `signoff sim signoff/lastbit.toml model_linearity --corner tt` (and ss, ff) on commit 7b9a45c, which runs the same bench as CI. Its DNL and INL there equal the CI run's. The sine adds about 3 s to each run.
+
+The transistor figure comes from `make enob ENOB_JOBS=4` on the same commit. It runs `signoff sim signoff/enob/sine.toml adc_sine --corner tt --at part=0,1,...,15 -j 4 --samples 0` and then the joining script, on the whole ADC with every analog block as transistors, namely the five extracted leaves inside the hand-written adc_analog, and the logic as RTL through d_cosim, as adc_dc does. It took 4 min 32 s with four runs at a time, each run about 66 s. All 16 runs saw track reach vdd and ready come 8 times, and printed their 8 codes. No run failed. The codes, in sampling order:
+
+    128 200 244 242 195 122  50   9  15  65 140 209 247 238 185 110
+     41   7  20  75 151 218 249 232 174  98  33   6  26  86 163 226
+    250 226 163  86  26   6  33  98 174 232 249 218 151  75  20   7
+     41 110 185 238 247 209 140  65  15   9  50 121 195 242 244 200
+    128  55  11  13  60 134 205 246 240 190 116  46   8  17  70 145
+    214 248 235 180 104  37   6  23  81 157 222 249 229 169  92  30
+      6  30  92 169 229 249 222 157  81  23   6  37 104 180 235 248
+    214 145  70  17   8  46 116 190 240 246 205 134  60  13  11  55
+
+Notes on these figures:
+
+- The transistors are silent in transient, so their record holds quantisation and the converter's static errors only. 120 of the 128 codes equal an ideal quantiser's, and the 8 that differ by one belong to inputs within 0.05 LSB of a transition. The 8.01 bits lie within the 8.03 bits that an ideal quantiser reads on the same 128 samples, so a record of this length shows no loss that it can resolve.
+- The model adds the comparator's noise estimate and the kT/C of both arrays (0.123 LSB rms at tt, see Noise) to the 0.289 LSB rms of quantisation, which takes the ideal 7.91 bits down to the 7.79 read at tt.
+- Both end errors are at the nominal draw. Under mismatch the comparator's offset moves every code by up to one LSB (see Offset under mismatch), which adds to the offset error and the full-scale error alike.
+
+## Beside the published design
+
+lastbit carries the converter of "An Ultra-Low Power Charge Redistribution Successive Approximation Register A/D Converter for Biomedical Applications" (S. Koppa, M. Mohandesi, E. John, Journal of Low Power Electronics, 2016). Its summary figures come from HSPICE simulation of its 180 nm design at 1 V and are typed in below from its Table VII and Table VIII, beside ours. The published offset and full-scale errors are defined in its section 4 as ours are above.
+
+| Figure | Published | lastbit | From (ours) |
+|---|---|---|---|
+| Offset error | -0.01626 LSB (Table VII) | -0.067 LSB tt, -0.067 LSB ss, -0.080 LSB ff | model |
+| Full-scale error | 0.664 LSB (Table VII) | -0.098 LSB tt, -0.085 LSB ss, -0.110 LSB ff | model |
+| Missing codes | does not occur (Table VII) | 0 at every corner | model |
+| DNL and INL | below 0.038 and 0.218 LSB (Table VII) | 0.14 and 0.14 LSB (ff) | model |
+| ENOB, 4096-sample sine | not given | 7.79 bits tt, 7.81 bits ss, 7.74 bits ff | model |
+| ENOB, 128-sample sine | not given | 8.01 bits tt | transistors, extracted leaves (`make enob`) |
+| Power | 250.44 nW (Table VII) | 126.8 nW tt | extracted leaves, logic as kit cells (CI run) |
+| Figure of merit, P / (2^ENOB fs) | 97.6 fJ a conversion step (Table VIII) | 491 fJ with the transistors' ENOB, 575 fJ with the model's, tt | power row and ENOB at tt |
+| Area | 6600 um2, 120 x 55 um (Table VIII, section 4) | | |
+
+Our figure of merit takes the power row at tt and 1 kS/s: 126.8 nW / (2^8.01 x 1 kS/s) = 491 fJ, and 126.8 nW / (2^7.79 x 1 kS/s) = 575 fJ. Our area is given once adc_analog is drawn as one cell.
+
+The published figure of merit does not follow from the published power and resolution by the same formula. The paper gives no ENOB, so the formula takes its 8 bits: 250.44 nW / (2^8 x 1 kS/s) = 978 fJ, ten times the 97.6 fJ printed. Table VIII lists the sampling rate as 10 kS/s, against the 1 kS/s of Table VII and section 4, and at 10 kS/s the formula gives 97.8 fJ, which is still not 97.6 fJ. At 1 kS/s, 97.6 fJ would take an ENOB of 11.3 bits.
+
 ## Drawn leaves
 
 Every leaf is drawn in Magic and checked in its own configuration, and the transistor rows simulate the five extractions (capacitance only).
