@@ -121,11 +121,16 @@ def main():
     # top-plate LSB, so a slip in the model's scale cannot hide by rescaling its own unit.
     ratio = -slope(inputs, transistor_residues[0::STROBES])
     lsb = ratio * vref / 256
-    everywhere, _ = largest_difference(transistor_residues, model_residues, lsb)
-    difference, worst = largest_difference(transistor_residues, model_residues, lsb, within=NEAR_LSB)
+    # The model then replays the transistors' decisions, so both sides try the same pattern at every strobe. A
+    # decision that falls the other way within a few microvolts of the trip point would otherwise part the two by
+    # whole LSB on every later strobe of that conversion, which the code comparison already judges.
+    _, replayed_residues = convert(parameters, inputs, vref, folder / "model_replayed", residues=True,
+                                   decisions=transistors)
+    everywhere, _ = largest_difference(transistor_residues, replayed_residues, lsb)
+    difference, worst = largest_difference(transistor_residues, replayed_residues, lsb, within=NEAR_LSB)
     conversion, strobe = divmod(worst, STROBES)
 
-    # Once a decision differs, the two sides try other patterns and their residues part by whole LSB. The strobes
+    # On its own decisions the model parts from the transistors at the first decision that differs. The strobes
     # before that show the array and charge alone, apart from the comparator's trip point.
     shared = same_trials(transistors, quiet)
     same, _ = largest_difference(transistor_residues, model_residues, lsb, within=NEAR_LSB, only=shared)
@@ -134,7 +139,7 @@ def main():
     for level, from_model, from_quiet, from_transistors in zip(LEVELS, model, quiet, transistors):
         print(f"input {level} LSB: model {from_model} (noiseless {from_quiet}), transistors {from_transistors}")
     print(f"largest residue difference within {NEAR_LSB} LSB at input {LEVELS[conversion]} LSB, strobe {strobe + 1}: "
-          f"transistors {transistor_residues[worst] * 1e3:.4f} mV, model {model_residues[worst] * 1e3:.4f} mV")
+          f"transistors {transistor_residues[worst] * 1e3:.4f} mV, model {replayed_residues[worst] * 1e3:.4f} mV")
     try:
         low, high = trip_bracket(transistor_residues, transistors)
         print(f"trip point from the transistors' own decisions: above {low * 1e3:.4f} mV, at or below {high * 1e3:.4f} mV")

@@ -25,6 +25,7 @@ module adc_model #(
     real    temp_c;
     integer seed;
     string  residues_path;
+    string  decisions_path;
 
     // STATE
     real    vin_sampled;
@@ -35,6 +36,8 @@ module adc_model #(
     logic   floating;
     logic   noiseless;              // +noiseless: no comparator noise and no kT/C
     integer residues;               // +residues=FILE: top - ref at each strobe, one a line
+    integer decisions;              // +decisions=FILE: comp at each strobe replayed from a file, one a line
+    integer replayed;
 
     initial begin
         comp = 1'b0;
@@ -54,11 +57,20 @@ module adc_model #(
             if (residues == 0)
                 $fatal(1, "adc_model: cannot open %s", residues_path);
         end
+        decisions = 0;
+        if ($value$plusargs("decisions=%s", decisions_path)) begin
+            decisions = $fopen(decisions_path, "r");
+            if (decisions == 0)
+                $fatal(1, "adc_model: cannot open %s", decisions_path);
+        end
     end
 
-    final
+    final begin
         if (residues != 0)
             $fclose(residues);
+        if (decisions != 0)
+            $fclose(decisions);
+    end
 
     // PARAMETER FILE
     // One "name value" pair a line, named by +model=FILE. A missing or unknown name stops the run.
@@ -170,7 +182,11 @@ module adc_model #(
             $fwrite(residues, "%.9e\n", top_minus_ref());
         if (^{sample, track, dac} === 1'bx)
             comp <= #(T_DECIDE) 1'bx;
-        else begin
+        else if (decisions != 0) begin
+            if ($fscanf(decisions, "%d\n", replayed) != 1 || (replayed != 0 && replayed != 1))
+                $fatal(1, "adc_model: %s holds no decision for this strobe", decisions_path);
+            comp <= #(T_DECIDE) replayed[0];
+        end else begin
             decided = top_minus_ref() + gaussian(noise_v);
             comp <= #(T_DECIDE) (decided < offset_v);
         end

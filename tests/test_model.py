@@ -75,6 +75,30 @@ def test_model_residues_follow_the_charge_equation(tmp_path):
     assert residues[7] == pytest.approx(0.5 * LSB * array / total, abs=1e-9)
 
 
+def test_replayed_decisions_give_the_replayed_codes_and_their_residues(tmp_path):
+    path, values = parameters(tmp_path)
+    array = sum(values[f"weight_ff_{bit}"] for bit in range(9))
+    total = array + values["c_parasitic_ff"]
+    level = LSB * 16.5
+    # 17 keeps the LSB that an ideal comparator drops, so only the last decision differs from code 16
+    codes, residues = convert(path, [level], VREF, tmp_path / "run", residues=True, decisions=[17])
+    assert codes == [17]
+    assert residues[7] == pytest.approx(0.5 * LSB * array / total, abs=1e-9)
+    # 144 keeps the MSB, so the bit 6 trial starts from 128 + 64
+    codes, residues = convert(path, [level], VREF, tmp_path / "msb", residues=True, decisions=[144])
+    assert codes == [144]
+    trial = (values["weight_ff_8"] + values["weight_ff_7"]) * VREF - level * array
+    assert residues[1] == pytest.approx(trial / total, abs=1e-9)
+
+
+def test_replay_of_the_wrong_count_fails(tmp_path):
+    path, _ = parameters(tmp_path)
+    with pytest.raises(ConversionError):
+        convert(path, code_centres(), VREF, tmp_path / "run", residues=True, decisions=CODES[:-1])
+    with pytest.raises(ConversionError):
+        convert(path, [LSB], VREF, tmp_path / "range", residues=True, decisions=[256])
+
+
 def wave(path, rows, names=("time", "residue_diff", "residue_strobe", "residue_vdd")):
     path.write_text(" ".join(names) + "\n" + "".join(" ".join(f"{v:.9g}" for v in row) + "\n" for row in rows))
     return path

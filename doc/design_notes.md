@@ -469,3 +469,33 @@ Other figures on the extracted comparator:
 - `signoff run signoff/comparator.toml -j 2` ends SIGNOFF PASS: DRC clean, 27 devices and 7 ports match, comparator_resolve 6.61 us at ss (3.47 to 6.61 us over tt, ss and ff), and the planted pair-order fault is still caught.
 - `signoff sim signoff/lastbit.toml comp_resolve --corner tt -j 1` decides both inputs right in 4.86 us.
 - `signoff sim signoff/lastbit.toml weights --corner ff --samples 0 -j 1` reads 234.1 fF for top_plate_parasitic, against 232.7 fF in the CI run on 940c82a (limit 250 fF).
+
+## Analog core as one macro
+
+`layout/adc_analog.tcl` places the five drawn leaves by instance and paints the routes between them. The first drawing passed DRC apart from 35 met3 pads under the minimum area of 0.24 um2 (the via stacks that reach the switches' pins from above), which took pads of 0.60 x 0.40 um. LVS then failed on comp alone, because the comparator still had out on its inn edge, and matched once out moved to the top edge. Two DRC spacings at the out pin came from a route narrower than the pin, and the route now has the pin's width.
+
+The switch pins lie inside their cells, so the core reaches them from above. In each bottom-plate switch, vin and vref climb from their met1 strips through via1 to via3 at the one height of each strip where the cell has no met2 or met3 nearby (6.75 um on vin, 6.48 um on vref). In each top-plate switch, top is reached on its met1 strip below the gate tracks and vcm on its met2 line above them. The bottom-plate switches stand at the array's column-pair pitch, so every bot stub crosses the bus region on met2 in a band free of the array's bit lines.
+
+Figures on the core (`make layout`, then `signoff run signoff/adc_analog.toml`, and `signoff extract signoff/adc_analog.toml adc_analog` with `python3 scripts/coupling.py build/extracted/adc_analog.spice`):
+
+| Figure | Result |
+|---|---|
+| Size | 250.0 x 160.0 um, 40000 um2 |
+| Leaves' own area | 22258 um2 (two capdacs 14702, nine bpswitches 2044, bias 4135, comparator 1296, two tpswitches 81) |
+| Largest difference between a digital net's coupling to top and to ref | 0.0025 fF (strobe), 0.0013 LSB |
+| track to top and to ref | 0.2932 and 0.2931 fF |
+| top and ref, wiring besides the bottom plates | 64.6 fF (53.6 fF of it to vss) and 10.9 fF besides vss |
+| adc_dc at tt on the extracted core | 0 codes wrong, 71 s a run |
+| power at tt on the extracted core | 127.03 nW, tail 74.67 nA, 8.1 min |
+| model_linearity at tt on the extracted core | dnl 0.105 LSB, inl 0.133 LSB, trip point +5.1 uV, top_ratio 0.91251 (0.91346 with the leaves in the hand-written core) |
+
+The trip point in a conversion on the extracted core (+5.1 uV) lies within one search step of the schematic's +6.9 uV, so the symmetric input lines hold with the core's routes added.
+
+## Model residues under mismatch on the extracted core
+
+model_match at tt on the extracted core (`signoff sim signoff/lastbit.toml model_match --corner tt -j 2`) met the residue row at the nominal draw (0.045 LSB) and missed it under seeds 1 and 3 (2.0 and 16.0 LSB). The flat extraction orders its devices differently from the hierarchical netlist, so each seed draws other values than before, and in these two seeds one input's decisive residue fell within a few microvolts of the trip point.
+
+- Seed 1: the transistors' own decisions put the trip point above 0.486 mV at one strobe and at or below 0.459 mV at another, so no single trip point fits every decision of the conversion. The model's trip point (0.476 mV) lies between them, the noiseless model kept a bit that the transistors dropped at 85.5 LSB, and the two residues parted by 2 LSB on the next strobe.
+- Seed 3: the model's trip point (-0.250 mV) lies 9 uV below the bracket of the transistors' decisions, and at 192.25 LSB the two took other patterns from the third strobe on.
+
+On the strobes before the first decision that differed, the residues agreed within 0.036 to 0.058 LSB in every seed. The residue difference was therefore measuring the comparator's trip point at a knife-edge, which the code comparison already judges, and not the array or its charge. Fix: the model replays the transistors' decisions (`+decisions=FILE` in the model, `decisions=` in `convert()`), so both sides try the same pattern at every strobe, and the row compares every strobe within 8 LSB of the decision. The same runs' transistor residues against the replayed model give 0.045 LSB at the nominal draw and 0.036, 0.058 and 0.044 LSB under seeds 1 to 3. Codes of the model on its own decisions are still compared by the agreement rows, and the figure on the model's own decisions before the first difference is still printed (residue_diff_same_trials_lsb).
