@@ -186,6 +186,45 @@ Our figure of merit takes the power row at tt and 1 kS/s: 126.8 nW / (2^8.01 x 1
 
 The published figure of merit does not follow from the published power and resolution by the same formula. The paper gives no ENOB, so the formula takes its 8 bits: 250.44 nW / (2^8 x 1 kS/s) = 978 fJ, ten times the 97.6 fJ printed. Table VIII lists the sampling rate as 10 kS/s, against the 1 kS/s of Table VII and section 4, and at 10 kS/s the formula gives 97.8 fJ, which is still not 97.6 fJ. At 1 kS/s, 97.6 fJ would take an ENOB of 11.3 bits.
 
+## Analog core
+
+adc_analog, the switch array, both capacitor arrays, both top-plate switches, the comparator and the bias, is one macro of 250.0 x 160.0 um (40000 um2), drawn by `layout/adc_analog.tcl` from the five drawn leaves. Magic writes its LEF (`build/layout/adc_analog.lef`, CLASS BLOCK, origin at the lower-left corner). vdd and vss each form a ring just inside the edge (vss outer), on met3 along the north and south sides and on met4 along the east and west sides, so a user can reach either supply on any side. Every pin is labelled at the cell's edge and is 0.4 um deep there.
+
+| Pin | Direction | Layer | Side | Place (um from the lower-left corner) | Width |
+|---|---|---|---|---|---|
+| vin | analog in | met4 | north | x = 219.51 | 0.6 um |
+| vref | analog in | met4 | north | x = 221.09 | 0.6 um |
+| vcm | analog in | met4 | north | x = 98.00 | 0.4 um |
+| sample | in | met4 | north | x = 243.00 | 0.6 um |
+| track | in | met4 | north | x = 106.00 | 0.4 um |
+| strobe | in | met4 | north | x = 112.00 | 0.4 um |
+| comp | out | met4 | north | x = 115.00 | 0.4 um |
+| dac7 to dac0 | in | met3 | east | y = 146.32, 134.46, 122.60, 110.74, 98.88, 87.02, 75.16, 63.30 | 0.34 um |
+| vdd | supply | met4 | north | x = 72.00, over the inner ring | 2.0 um |
+| vss | supply | met3 | north | x = 62.00, on the outer ring | 2.0 um |
+
+The sample, track, strobe and dac inputs see the gates of their switches and the comparator's transfer gates, and comp is driven by the comparator's NOR latch. The leaves take 22258 um2 of the core: two capdacs of 7351 um2, nine bpswitches of 227.1 um2, the bias of 4135 um2, the comparator of 1296 um2 and two tpswitches of 40.5 um2. The rest is the routing channels beside the comparator, the rings, and the strip under the reference array beside the bias, which the bias's 120 um length leaves free.
+
+| Check or figure | Result |
+|---|---|
+| DRC, KLayout deck and Magic's full rules | no violation |
+| LVS against spice/adc_analog.spice with the five leaf netlists (Magic and Netgen) | 919 devices and 17 ports match |
+| LEF against the layout | 17 pins, 250 by 160 um, no metal outside a PIN or OBS |
+| Extracted wiring, leaves included | 1681 fF |
+
+### Wiring between the leaves
+
+The extraction gives every digital net's coupling to top and to ref. A difference dC between the two leaves dC x vdd of charge on one floating plate each time the net swings, which is dC x vdd x 256 / (vref x C_bits) top-plate LSB. `scripts/coupling.py` prints these figures from the extracted core, and the configuration of the core holds the largest difference to 0.1 fF (ours).
+
+| Net | To top | To ref | Difference | Effect |
+|---|---|---|---|---|
+| comp | 0 | 0.0018 fF | -0.0018 fF | 0.0009 LSB |
+| strobe | 0.0025 fF | 0 | +0.0025 fF | 0.0013 LSB |
+| track | 0.2932 fF | 0.2931 fF | +0.00001 fF | under 0.0001 LSB |
+| sample, dac7 to dac0 | 0 | 0 | 0 | 0 |
+
+track couples to both plates alike through the switches' own gates, and every other digital net stays more than 4.5 um from both. The top plate carries 64.6 fF of wiring besides its bottom plates, 53.6 fF of it to vss (the array's own straps and dummies, 47.6 fF, and the routes), and ref carries 10.9 fF besides vss, whose bottom plates are vss. The pair's gate and the switches' junctions are device capacitance and are not in these figures. With them the top plate carries the top_plate_parasitic row's figure.
+
 ## Drawn leaves
 
 Every leaf is drawn in Magic and checked in its own configuration, and the transistor rows simulate the five extractions (capacitance only).
