@@ -276,3 +276,38 @@ One review ran the landed droop deck under mismatch seeds. A second read the pla
      - medium
      - The locked row runs at ff with vdd = 1.1 V under 30 samples at 3 sigma. The layout keeps the channels as the schematic draws them and adds no device on the top node.
      - top_plate_droop in the tpswitch configuration.
+
+Review of the plan for the core as one macro
+--------------------------------------------
+
+One review read the plan for drawing adc_analog as one macro and for power-down and burst mode, with the design and the sign-off tool's documentation, and ran short decks of its own. A second read the layout scripts of release 0.5 line by line. Findings 35 to 38 concern power-down and burst mode, which are not built yet. No limit was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 26 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 39
+     - A flat extracted core calls no comparator subcircuit and renames its inner nets, so comp_noise's probes and device names, and the swap of the schematic comparator into the run's netlist, would stop every characterisation on the extracted core.
+     - high
+     - comp_noise runs on a netlist of its own, spice/adc_analog.spice with the five schematic leaves, and says that it is a .noise estimate on the schematic. Weights, offset, droop and model_match's transistor conversions take adc_analog from the run's netlist, and the model benches list adc_analog among their cells.
+     - model_linearity and model_match at every corner on the extracted core, with the noise estimate printed with its source.
+   * - 40
+     - LVS of a core listed alone cannot find its leaves, because subcircuits come only from the cell's own files, other listed cells or the kit.
+     - medium
+     - The core's schematic in its own configuration is a list of spice/adc_analog.spice and the five leaf netlists.
+     - LVS of adc_analog in the core's configuration (919 devices and 17 ports match).
+   * - 41
+     - The drawn comparator tripped at +51 uV against +7 uV on its schematic, because inn ran 0.45 um below the pair's diffusion and inp 1.25 um below, so inn coupled 1.150 fF to the drains and inp 1.023 fF.
+     - medium
+     - The two input lines change places at the axis, so each passes both drains at both distances. inp's near segment runs 0.35 um below the diffusion and inn's 0.65 um, because inn's fingers sit in the middle of the row among more drain strips. inn and inp see d1 + d2 within 0.006 fF.
+     - comp_offset at tt on the extracted comparator (+16.5 uV against +6.9 uV on the schematic, one search step 11.7 uV), and the trip point of model_linearity's characterisation on the extracted core.
+   * - 42
+     - The comparator's out pin sat on the inn edge, so in the macro the comp route would leave beside the top route, and 1 fF from comp to top is about 0.5 LSB kept on the floating plate.
+     - medium
+     - out leaves at the comparator's top edge beside strobe. No digital route runs beside top or ref in the core, and the extraction's coupling of every digital net to top and to ref is printed.
+     - The coupling bench and its row of our own in the core's configuration (largest difference 0.0025 fF against 0.1 fF), and model_residue on the extracted core.

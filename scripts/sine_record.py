@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from spectrum import RecordError, sinad
+from spectrum import RecordError, figures, sinad
 
 FIGURE = re.compile(r"^\s*(?:\w+\.)?(part|samples|cycles)\s*=\s*(\S+)\s*$")
 SAMPLE = re.compile(r"^sample_(\d+)\s*=\s*(-?\d+)\s*$")
@@ -87,11 +87,7 @@ def main(argv=None):
         print(f"codes {start:3d} to {start + 15:3d}: {' '.join(f'{code:3d}' for code in codes[start:start + 16])}")
     print(f"samples = {codes.size}")
     print(f"cycles = {cycles}")
-    print(f"sinad_db = {result.sinad_db:.3f}")
-    print(f"enob = {result.enob:.3f}")
-    print(f"signal_dbfs = {result.signal_dbfs:.3f}")
-    print(f"spur_bin = {result.spur_bin}")
-    print(f"spur_dbc = {result.spur_dbc:.2f}")
+    print(figures(result))
     return 0
 
 

@@ -3,17 +3,14 @@ import argparse
 import math
 import sys
 from dataclasses import dataclass
-from pathlib import Path
 
 import numpy as np
+
+from linearity import RecordError, read_record
 
 BITS = 8
 MIN_SAMPLES = 64
 LEAKAGE_RATIO = 100.0
-
-
-class RecordError(Exception):
-    pass
 
 
 @dataclass
@@ -92,23 +89,12 @@ def sine_levels(samples, cycles, centre, amplitude):
     return centre + amplitude * np.sin(2 * np.pi * cycles * np.arange(samples) / samples)
 
 
-# FILE INPUT
-def read_record(path):
-    try:
-        text = Path(path).read_text()
-    except (OSError, UnicodeDecodeError) as error:
-        raise RecordError(f"{path}: cannot read ({error})") from None
-
-    codes = []
-    for number, line in enumerate(text.splitlines(), start=1):
-        word = line.strip()
-        if not word:
-            continue
-        try:
-            codes.append(int(word, 10))
-        except ValueError:
-            raise RecordError(f"{path}:{number}: {word[:40]!r} is not an integer code") from None
-    return np.array(codes, dtype=np.int64)
+# OUTPUT
+def figures(result):
+    """The record's figures as name = value lines."""
+    return "\n".join([f"sinad_db = {result.sinad_db:.3f}", f"enob = {result.enob:.3f}",
+                      f"signal_dbfs = {result.signal_dbfs:.3f}", f"spur_bin = {result.spur_bin}",
+                      f"spur_dbc = {result.spur_dbc:.2f}"])
 
 
 def main(argv=None):
@@ -124,11 +110,7 @@ def main(argv=None):
         print(f"spectrum: {error}", file=sys.stderr)
         return 1
 
-    print(f"sinad_db = {result.sinad_db:.3f}")
-    print(f"enob = {result.enob:.3f}")
-    print(f"signal_dbfs = {result.signal_dbfs:.3f}")
-    print(f"spur_bin = {result.spur_bin}")
-    print(f"spur_dbc = {result.spur_dbc:.2f}")
+    print(figures(result))
     return 0
 
 

@@ -142,27 +142,27 @@ Offset error and full-scale error follow the published design's definitions: the
 |---|---|---|---|---|
 | ENOB, 4096 samples | 7.79 bits | 7.81 bits | 7.74 bits | model |
 | SINAD, 4096 samples | 48.63 dB | 48.76 dB | 48.37 dB | model |
-| ENOB, 128 samples | 8.01 bits (SINAD 49.99 dB) | | | transistors, extracted leaves |
+| ENOB, 128 samples | 8.02 bits (SINAD 50.02 dB) | | | transistors, extracted core |
 | Offset error | -0.067 LSB | -0.067 LSB | -0.080 LSB | model |
 | Full-scale error | -0.098 LSB | -0.085 LSB | -0.110 LSB | model |
 | Missing codes, 20480 conversions | 0 | 0 | 0 | model |
 
 The model's figures come from `signoff sim signoff/lastbit.toml model_linearity --corner tt` (and ss, ff) on commit 7b9a45c, which runs the same bench as CI. Its DNL and INL there equal the CI run's. The sine adds about 3 s to each run.
 
-The transistor figure comes from `make enob ENOB_JOBS=4` on the same commit. It runs `signoff sim signoff/enob/sine.toml adc_sine --corner tt --at part=0,1,...,15 -j 4 --samples 0` and then the joining script, on the whole ADC with every analog block as transistors, namely the five extracted leaves inside the hand-written adc_analog, and the logic as RTL through d_cosim, as adc_dc does. It took 4 min 32 s with four runs at a time, each run about 66 s. All 16 runs saw track reach vdd and ready come 8 times, and printed their 8 codes. No run failed. The codes, in sampling order:
+The transistor figure comes from `make enob ENOB_JOBS=6` on commit b13b94f. It runs `signoff sim signoff/enob/sine.toml adc_sine --corner tt --at part=0,1,...,15 -j 6 --samples 0` and then the joining script, on the whole ADC with every analog block as transistors, namely the drawn core extracted flat with the wiring between its leaves, and the logic as RTL through d_cosim, as adc_dc does. It took 3 min 30 s with six runs at a time, each run about 70 s. All 16 runs saw track reach vdd and ready come 8 times, and printed their 8 codes. No run failed. The codes, in sampling order:
 
-    128 200 244 242 195 122  50   9  15  65 140 209 247 238 185 110
-     41   7  20  75 151 218 249 232 174  98  33   6  26  86 163 226
-    250 226 163  86  26   6  33  98 174 232 249 218 151  75  20   7
+    128 200 244 242 195 121  50   9  15  65 140 209 247 238 185 110
+     41   7  20  75 151 218 249 232 174  98  33   6  26  86 163 225
+    249 225 163  86  26   6  33  98 174 232 249 218 151  75  20   7
      41 110 185 238 247 209 140  65  15   9  50 121 195 242 244 200
     128  55  11  13  60 134 205 246 240 190 116  46   8  17  70 145
     214 248 235 180 104  37   6  23  81 157 222 249 229 169  92  30
       6  30  92 169 229 249 222 157  81  23   6  37 104 180 235 248
-    214 145  70  17   8  46 116 190 240 246 205 134  60  13  11  55
+    214 145  70  17   8  46 115 190 240 246 205 134  60  13  11  55
 
 Notes on these figures:
 
-- The transistors are silent in transient, so their record holds quantisation and the converter's static errors only. 120 of the 128 codes equal an ideal quantiser's, and the 8 that differ by one belong to inputs within 0.05 LSB of a transition. The 8.01 bits lie within the 8.03 bits that an ideal quantiser reads on the same 128 samples, so a record of this length shows no loss that it can resolve.
+- The transistors are silent in transient, so their record holds quantisation and the converter's static errors only. 119 of the 128 codes equal an ideal quantiser's, and the 9 that differ by one belong to inputs within 0.05 LSB of a transition. The 8.02 bits lie within the 8.03 bits that an ideal quantiser reads on the same 128 samples, so a record of this length shows no loss that it can resolve.
 - The model adds the comparator's noise estimate and the kT/C of both arrays (0.123 LSB rms at tt, see Noise) to the 0.289 LSB rms of quantisation, which takes the ideal 7.91 bits down to the 7.79 read at tt.
 - Both end errors are at the nominal draw. Under mismatch the comparator's offset moves every code by up to one LSB (see Offset under mismatch), which adds to the offset error and the full-scale error alike.
 
@@ -177,7 +177,7 @@ lastbit carries the converter of "An Ultra-Low Power Charge Redistribution Succe
 | Missing codes | does not occur (Table VII) | 0 at every corner | model |
 | DNL and INL | below 0.038 and 0.218 LSB (Table VII) | 0.14 and 0.14 LSB (ff) | model |
 | ENOB, 4096-sample sine | not given | 7.79 bits tt, 7.81 bits ss, 7.74 bits ff | model |
-| ENOB, 128-sample sine | not given | 8.01 bits tt | transistors, extracted leaves (`make enob`) |
+| ENOB, 128-sample sine | not given | 8.02 bits tt | transistors, extracted core (`make enob`) |
 | Power | 250.44 nW (Table VII) | 126.8 nW tt | extracted leaves, logic as kit cells (CI run) |
 | Figure of merit, P / (2^ENOB fs) | 97.6 fJ a conversion step (Table VIII) | 491 fJ with the transistors' ENOB, 575 fJ with the model's, tt | power row and ENOB at tt |
 | Area | 6600 um2, 120 x 55 um (Table VIII, section 4) | | |
