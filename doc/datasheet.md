@@ -295,6 +295,8 @@ The plots are made by `doc/datasheet_plots.py` (`make datasheet`) from the run f
 
 ![One conversion](datasheet_conversion.png)
 
+![Analog core](adc_analog_layout.png)
+
 ![Capacitor array](capdac_layout.png)
 
 ![Comparator](comparator_layout.png)

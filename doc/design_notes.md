@@ -491,6 +491,8 @@ Figures on the core (`make layout`, then `signoff run signoff/adc_analog.toml`, 
 
 The trip point in a conversion on the extracted core (+5.1 uV) lies within one search step of the schematic's +6.9 uV, so the symmetric input lines hold with the core's routes added.
 
+The benches probe the flat core only at nets that the core labels: top and ref (adc_dc, weights, droop, comp_offset and model_match's conversions) and vbn (the power bench's tail replica, which read 74.67 nA). comp_noise probes the comparator's inner nets and devices on its own schematic netlist. Each of these runs gave its figure on the extracted core in the runs above.
+
 ## Model residues under mismatch on the extracted core
 
 model_match at tt on the extracted core (`signoff sim signoff/lastbit.toml model_match --corner tt -j 2`) met the residue row at the nominal draw (0.045 LSB) and missed it under seeds 1 and 3 (2.0 and 16.0 LSB). The flat extraction orders its devices differently from the hierarchical netlist, so each seed draws other values than before, and in these two seeds one input's decisive residue fell within a few microvolts of the trip point.
