@@ -101,7 +101,7 @@ def conversion(run):
         axis.axvline((time[window][mark] - start) * 1e3, color="grey", linewidth=0.5, linestyle="--")
     axis.set_xlabel("time in the conversion (ms), strobes dashed")
     axis.set_ylabel("top - ref (mV)")
-    axis.set_title("Conversion of 127.5 LSB at tt, extracted leaves", fontsize=9)
+    axis.set_title("Conversion of 127.5 LSB at tt, extracted core", fontsize=9)
     axis.grid(alpha=0.3)
     save(figure, "datasheet_conversion.png")
 

@@ -16,33 +16,34 @@ The comparator's second input floats on a second capdac, sampled from vcm by a s
 
 ## Results
 
-`signoff run` ends SIGNOFF PASS on all six configurations in the clean-clone CI run recorded below: `signoff/lastbit.toml` (the ADC) and one for each drawn leaf (`capdac`, `comparator`, `tpswitch`, `bpswitch`, `bias`). Every row of the specification and of our own is met, and `signoff/pending` holds no open item. Every leaf is drawn and extracted (capacitance only), and every transistor bench simulates the five extractions inside the hand-written adc_analog. The logic runs as RTL through d_cosim, or as kit cells from their SPICE netlists in the power bench. DNL and INL come from the real-number model, characterised at each corner inside the same run.
+`signoff run` ends SIGNOFF PASS on all seven configurations in the clean-clone CI run recorded below: `signoff/lastbit.toml` (the ADC), `signoff/adc_analog.toml` (the analog core as one macro) and one for each drawn leaf (`capdac`, `comparator`, `tpswitch`, `bpswitch`, `bias`). Every row of the specification and of our own is met, and `signoff/pending` holds no open item. The analog core is drawn as one macro from the five drawn leaves, and every transistor bench that instantiates adc_analog simulates it extracted flat (capacitance only), wiring between the leaves included. The logic runs as RTL through d_cosim, or as kit cells from their SPICE netlists in the power bench. DNL and INL come from the real-number model, characterised at each corner on the same extracted core inside the same run.
 
 | Row (the specification's limit) | Result | From |
 |---|---|---|
-| Codes wrong at eight code centres, typical (0) | 0 | transistors, extracted leaves |
-| Largest error after mean removal, every corner and 5 mismatch seeds a corner (2 LSB) | 0.875 LSB (ss, seed 3) | transistors, extracted leaves |
-| Comparator resolves +/-0.49 mV (40 us) | 6.53 us (ss) | extracted comparator |
-| Comparator offset at 3 sigma, 30 seeds (6 mV) | -3.15 / +3.20 mV | extracted comparator in a conversion's first cycles |
-| Top-plate droop over one conversion, ff, 70 C (0.25 LSB) | 0.0033 LSB, and 0.0061 LSB at 1.1 V as mean + 3 sigma of 30 seeds | extracted leaves |
+| Codes wrong at eight code centres, typical (0) | 0 | transistors, extracted core |
+| Largest error after mean removal, every corner and 5 mismatch seeds a corner (2 LSB) | 0.875 LSB (tt seeds 1 and 4, ss seed 1) | transistors, extracted core |
+| Comparator resolves +/-0.49 mV (40 us) | 6.61 us (ss) | extracted comparator |
+| Comparator offset at 3 sigma, 30 seeds (6 mV) | -3.55 / +2.88 mV | extracted core, the comparator in a conversion's first cycles |
+| Top-plate droop over one conversion, ff, 70 C (0.25 LSB) | 0.0037 LSB, and 0.0061 LSB at 1.1 V as mean + 3 sigma of 30 seeds | extracted core, and the extracted switch |
 | Bias within 5 % after a 100 us supply ramp (2 ms) | 0.091 ms (ss) | extracted bias |
-| Total power, typical, 1 kS/s (500 nW, stretch 250 nW) | 126.8 nW | extracted leaves, logic as kit cells |
+| Total power, typical, 1 kS/s (500 nW, stretch 250 nW) | 127.0 nW | extracted core, logic as kit cells |
 | DNL, code-density ramp (0.5 LSB) | 0.14 LSB (ff) | model |
-| INL, code-density ramp (stretch 0.25 LSB) | 0.14 LSB (ff) | model |
-| Model against transistors, codes of the eight inputs (1 LSB) | 0 LSB at every corner | model and transistors |
+| INL, code-density ramp (stretch 0.25 LSB) | 0.15 LSB (ff) | model |
+| Model against transistors, codes of the eight inputs (1 LSB) | 0 LSB at every corner | model and transistors, extracted core |
 | Logic bench, reset test, routing, setup and hold slack | 0 failures, 0 unknowns, 0 violations, 49993 ns and 0.209 ns | RTL, routed logic |
 
-ENOB, the end errors and the figure of merit have no limit in the specification. model_linearity prints them at every corner in CI, and the figures below come from runs outside the CI run above, both on commit 7b9a45c. The datasheet sets them beside the published design's own.
+ENOB, the end errors and the figure of merit have no limit in the specification. model_linearity prints them at every corner in the CI run, and `make enob` gives the transistors' ENOB outside CI. The datasheet sets them beside the published design's own.
 
 | Figure | Result | From |
 |---|---|---|
-| ENOB, coherent sine of 4096 samples | 7.79 bits tt, 7.81 ss, 7.74 ff | model, `signoff sim signoff/lastbit.toml model_linearity` at each corner |
-| ENOB, coherent sine of 128 samples at tt | 8.01 bits | transistors, the five extracted leaves inside the hand-written adc_analog, `make enob ENOB_JOBS=4` |
-| Offset and full-scale error | -0.080 and -0.110 LSB (ff, the largest) | model, the same runs |
-| Missing codes | 0 at every corner | model, the same runs |
+| ENOB, coherent sine of 4096 samples | 7.78 bits tt, 7.80 ss, 7.74 ff | model, the CI run |
+| ENOB, coherent sine of 128 samples at tt | 8.02 bits | transistors, extracted core, `make enob ENOB_JOBS=6` on b13b94f |
+| Offset and full-scale error | -0.042 LSB (ss) and -0.060 LSB (every corner), the largest | model, the CI run |
+| Missing codes | 0 at every corner | model, the CI run |
 | Figure of merit, P / (2^ENOB fs), tt | 491 fJ a conversion step | the power row and the transistors' ENOB |
+| Core area | 250.0 x 160.0 um, 40000 um2 | `layout/adc_analog.tcl` |
 
-The datasheet (`doc/datasheet.md`) gives every row with its corner and margin, the rows of our own, the offset and the droop under mismatch, the model's parameters, ENOB and the end errors beside the published design, the array's weights, the noise estimate and the curves.
+The datasheet (`doc/datasheet.md`) gives every row with its corner and margin, the rows of our own, the offset and the droop under mismatch, the model's parameters, ENOB and the end errors beside the published design, the core's pins, checks and wiring, the array's weights, the noise estimate and the curves.
 
 ## Changes from the published design
 
@@ -113,7 +114,7 @@ The analog core adc_analog is one macro, drawn by `layout/adc_analog.tcl`, which
 
 | Cell | Size | Wiring (pex) | Row of its own configuration |
 |---|---|---|---|
-| adc_analog | 250.0 x 160.0 um | see the datasheet | dc_codes_typical at tt, and the digital coupling difference (ours) |
+| adc_analog | 250.0 x 160.0 um | 1681 fF, leaves included | dc_codes_typical at tt, and the digital coupling difference (ours) |
 | capdac | 105.5 x 69.6 um | 665.7 fF | top_plate_droop at ff |
 | comparator | 48.0 x 27.0 um | 139.5 fF | comparator_resolve at tt, ss, ff |
 | tpswitch | 5.2 x 7.8 um | 8.3 fF | top_plate_droop at ff, 1.1 V, 30 samples, mean + 3 sigma |
@@ -156,39 +157,43 @@ M1 sits in the middle of M2's eight copies in one row of identical 2/4 um finger
 
 ## CI
 
-The figures above come from one run of `.ci/run` in a clean clone beside the shared folder, with an empty HOME and CI=true, on the 8-core machine of 2026-12-25, on commit 940c82a. The commits after it change only the documents, the crossings table, one plot title and the comparator's input lines and out pin (design notes, section "Comparator input lines and out pin"). The run took 20 min 56 s and exited 0. All six configurations ended SIGNOFF PASS, and `signoff/pending` holds no open item. All six planted faults were caught:
+The figures above come from one run of `.ci/run` in a clean clone beside the shared folder, with HOME unset and CI=true, on the 8-core machine of 2026-12-25, on commit df0d7d8. The commits after it change only the documents, the layout pictures, and the words of two rows' descriptions in `signoff/lastbit.toml`. The run took 19 min 44 s and exited 0. All seven configurations ended SIGNOFF PASS, and `signoff/pending` holds no open item. All eight planted faults were caught:
 
 | Fault | Configuration | Caught by |
 |---|---|---|
+| The comparator placed mirrored in the core, with comp taken from where its out pin then lies, so top reaches inp and ref reaches inn | adc_analog | LVS, which finds the comparator's halves wired the other way |
+| comp taken north through the signal side's channel, 1.2 um beside the signal array's top-plate bar | adc_analog | digital_coupling_difference (3.32 fF), while DRC and LVS pass |
 | The bias start-up's kick device drains into the mirror gate line, in the schematic and the layout alike | bias | bias_startup gives no settling time at tt and ss |
 | One unit of bit 6 wired to bit 5 in the layout script | capdac | LVS |
 | The input pair's fingers ordered A B B A A B B A in the layout script, so d1 takes both row ends | comparator | comparator_resolve gives no time at any corner, both decisions falling on one side |
-| dac5 and dac4 exchanged between the adc_analog pins and their bottom-plate switches | lastbit | dnl through the model (15.96 LSB), whose weights are taken through those pins |
-| The characterisation takes the array's own 48 fF for the whole top-plate parasitic | lastbit | model_residue (0.62 LSB), while the codes of all 14 inputs still agree |
+| dac5 and dac4 exchanged between the adc_analog pins and their bottom-plate switches, in the netlist and the core's layout alike | lastbit | dnl through the model (15.97 LSB), whose weights are taken through those pins of the extracted core |
+| The characterisation takes the array's own 48 fF for the whole top-plate parasitic | lastbit | model_residue (0.63 LSB), while the codes of all 14 inputs still agree |
 | The SAR stores the MSB from the inverted comparator output | lastbit | logic_bench (15764 failures) |
 
 ### Budget
 
-Each run takes one core. signoff starts the runs in the order of the rows, with power first, eight at a time, and runs the faults after the rows. The configurations run one after another, in the order of their file names. The times come from the CI run on 940c82a. Each run is timed from the first to the last file written in its run folder, links left out.
+Each run takes one core. signoff starts the runs in the order of the rows, with power first, eight at a time, and runs the faults after the rows. The configurations run one after another, in the order of their file names. The times come from the CI run on df0d7d8. Each run is timed from the first to the last file written in its run folder, links left out, and each configuration from the first to the last file written in its own folder.
 
 | Run | Runs | Minutes a run | Core-minutes |
 |---|---|---|---|
 | Build and pytest | | | 0.2 min wall |
-| **`signoff/bias.toml`** (DRC, LVS, extraction, bias_startup at three corners, bias fault) | 6 | under 0.05 | 0.2 min wall |
-| **`signoff/bpswitch.toml`** (adc_dc at tt) | 1 | 1.1 | 1.1 min wall |
-| **`signoff/capdac.toml`** (droop at ff, layout fault) | 1 | 0.6 | 0.7 min wall |
-| **`signoff/comparator.toml`** (comp_resolve at three corners, layout fault) | 6 | 0.1 | 0.3 min wall |
-| power, tt | 1 | 10.8 | 10.8 |
-| adc_dc, tt, ss and ff, and 5 seeds at each | 18 | 1.2 to 1.6 | 24.9 |
-| model_match, tt, ss and ff, and 3 seeds at tt | 6 | 4.0 to 4.5 | 25.6 |
-| comp_offset, 30 seeds at tt | 30 | 0.24 to 0.40 | 9.6 |
-| model_linearity, tt, ss and ff | 3 | 2.1 to 2.2 | 6.5 |
-| droop, ff at 1.3 and 1.1 V | 2 | 0.7 to 0.8 | 1.5 |
-| logic_flow | 1 | 1.3 | 1.3 |
+| **`signoff/adc_analog.toml`** (DRC, LVS, extraction, LEF, adc_dc at tt, coupling, two layout faults) | 2 | 1.1 | 1.2 min wall |
+| **`signoff/bias.toml`** (DRC, LVS, extraction, bias_startup at three corners, bias fault) | 6 | under 0.05 | 0.1 min wall |
+| **`signoff/bpswitch.toml`** (adc_dc at tt) | 1 | 1.0 | 1.0 min wall |
+| **`signoff/capdac.toml`** (droop at ff, layout fault) | 1 | 0.6 | 0.6 min wall |
+| **`signoff/comparator.toml`** (comp_resolve at three corners, layout fault) | 6 | 0.1 | 0.2 min wall |
+| power, tt | 1 | 9.0 | 9.0 |
+| adc_dc, tt, ss and ff, and 5 seeds at each | 18 | 1.1 to 1.2 | 20.5 |
+| model_match, tt, ss and ff, and 3 seeds at tt | 6 | 3.5 to 3.9 | 21.8 |
+| comp_offset, 30 seeds at tt | 30 | 0.25 to 0.39 | 9.0 |
+| model_linearity, tt, ss and ff | 3 | 1.9 to 2.2 | 6.1 |
+| droop, ff at 1.3 and 1.1 V | 2 | 0.7 | 1.4 |
+| logic_flow | 1 | 1.1 | 1.1 |
 | weights, comp_resolve and bias_startup at three corners, logic_bench | 10 | under 0.2 | 0.8 |
-| **`signoff/lastbit.toml`, rows** | 71 | | 81.0 core-minutes, 11.7 min wall |
-| lastbit faults: model_parasitic_array_only (model_match at tt), dac_bit_swap (model_linearity at three corners), logic_polarity (logic_bench) | 5 | 0.01 to 4.4 | 4.4 min wall |
-| **`signoff/tpswitch.toml`** (droop at ff, 1.1 V, 30 seeds) | 30 | 0.56 to 0.69 | 18.4 core-minutes, 2.5 min wall |
-| **Whole run** | | | 20 min 56 s |
+| **`signoff/lastbit.toml`, rows** | 71 | | 69.7 core-minutes, 10.1 min wall |
+| lastbit faults: model_parasitic_array_only (model_match at tt), dac_bit_swap (the core redrawn, then model_linearity at three corners), logic_polarity (logic_bench) | 5 | 0.01 to 3.8 | 3.8 min wall |
+| **`signoff/lastbit.toml`, whole** | | | 13.9 min wall |
+| **`signoff/tpswitch.toml`** (droop at ff, 1.1 V, 30 seeds) | 30 | 0.54 to 0.65 | 17.5 core-minutes, 2.4 min wall |
+| **Whole run** | | | 19 min 44 s |
 
-In lastbit the power bench ended 10.8 minutes in and the other rows 11.7 minutes in, so the rows, not power, now set its wall time. With every leaf extracted, an adc_dc run takes about 1.4 minutes against 1.0 and a model_match run about 4.2 against 2.7 in the release before, and the rows grew from 55 to 81 core-minutes. An adc_dc run at tt on the same netlists took 1.2 minutes beside two other simulations, so part of the rest is the share of the cores. At these core-minutes, a 2-core machine would take about 60 minutes.
+With the core extracted flat, an adc_dc run took 1.1 minutes, a model_match run 3.7 and the power run 9.0, against 1.4, 4.2 and 10.8 with the five leaves inside the hand-written adc_analog in the run before. Before the core's layout key landed, one adc_dc run at tt on it took 71 s and one power run 8.1 minutes beside other simulations. In lastbit the power bench ended about 9 minutes in and the other rows 10.1 minutes in, so the rows set its wall time. At these core-minutes, a 2-core machine would take about 55 minutes.

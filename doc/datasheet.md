@@ -30,21 +30,21 @@ After rst_n rises, the second rising clock edge frees the logic in cycle 9, and 
 
 ## Specification
 
-Every figure on this page, except where it names another command, comes from the clean-clone run of `.ci/run` that the README records under CI. Each row is judged by `signoff run signoff/lastbit.toml` at three corners: tt (1.2 V, 27 C), ss (1.1 V, 0 C, res and cap high) and ff (1.3 V, 70 C, res and cap low). Rows on transistors simulate all five leaves as drawn and extracted (capacitance only) inside the hand-written adc_analog. Model rows run the real-number model with parameters taken from those blocks at the same corner and seed.
+Every figure on this page, except where it names another command, comes from the clean-clone run of `.ci/run` that the README records under CI. Each row is judged by `signoff run signoff/lastbit.toml` at three corners: tt (1.2 V, 27 C), ss (1.1 V, 0 C, res and cap high) and ff (1.3 V, 70 C, res and cap low). Rows on transistors simulate the analog core as drawn, extracted flat (capacitance only) with the wiring between its leaves, wherever the bench instantiates adc_analog. Benches that place a leaf alone (comp_resolve, bias_startup) simulate that leaf's own extraction. Model rows run the real-number model with parameters taken from the extracted core at the same corner and seed.
 
 | Row | Limit | Result | Worst at | Margin | From |
 |---|---|---|---|---|---|
-| Codes wrong at eight code centres (16 to 240 with 127/128), typical | 0 | 0 | tt | exact | transistors, extracted leaves |
-| Largest error after mean removal, every corner | 2 LSB | 0 LSB | tt, ss, ff | 2 LSB | transistors, extracted leaves |
-| The same under mismatch, 5 seeds a corner | 2 LSB | 0.875 LSB | ss, seed 3 (0 LSB in every other seed) | 1.125 LSB | transistors, extracted leaves |
-| Comparator resolves +/-0.49 mV after the strobe | 40 us | 6.53 us | ss (4.85 us tt, 3.47 us ff) | 33.5 us | extracted comparator, inputs held on the extracted arrays and switches |
-| Comparator offset at 3 sigma, 30 seeds, at the MSB decision of a conversion | +/-6 mV | -3.15 / +3.20 mV | tt | 2.80 mV | extracted comparator in adc_analog |
-| Top-plate droop over one conversion, 70 C | 0.25 LSB | 0.0033 LSB | ff | 0.247 LSB | extracted leaves |
+| Codes wrong at eight code centres (16 to 240 with 127/128), typical | 0 | 0 | tt | exact | transistors, extracted core |
+| Largest error after mean removal, every corner | 2 LSB | 0 LSB | tt, ss, ff | 2 LSB | transistors, extracted core |
+| The same under mismatch, 5 seeds a corner | 2 LSB | 0.875 LSB | tt seeds 1 and 4, ss seed 1 (0.5 LSB ff seed 4, 0 LSB in every other seed) | 1.125 LSB | transistors, extracted core |
+| Comparator resolves +/-0.49 mV after the strobe | 40 us | 6.61 us | ss (4.86 us tt, 3.47 us ff) | 33.4 us | extracted comparator, inputs held on the extracted arrays and switches |
+| Comparator offset at 3 sigma, 30 seeds, at the MSB decision of a conversion | +/-6 mV | -3.55 / +2.88 mV | tt | 2.45 mV | extracted core |
+| Top-plate droop over one conversion, 70 C | 0.25 LSB | 0.0037 LSB | ff | 0.246 LSB | extracted core |
 | Bias within 5 % after a 100 us supply ramp | 2 ms | 0.091 ms | ss (0.077 tt, 0.070 ff) | 1.91 ms | extracted bias |
-| Total power at 1.2 V, 27 C, 1 kS/s, logic as kit cells | 500 nW (stretch 250 nW) | 126.8 nW | tt | 373 nW (stretch 123 nW) | extracted leaves, logic from the kit cells' SPICE |
-| DNL from a code-density ramp | 0.5 LSB | 0.14 LSB | ff (0.13 tt, 0.12 ss) | 0.36 LSB | model |
-| INL from a code-density ramp, stretch | 0.25 LSB | 0.14 LSB | ff (0.13 tt, 0.12 ss) | 0.11 LSB | model |
-| Model against transistors, codes of the eight inputs | 1 LSB | 0 LSB | tt, ss, ff | 1 LSB | model and transistors, extracted leaves |
+| Total power at 1.2 V, 27 C, 1 kS/s, logic as kit cells | 500 nW (stretch 250 nW) | 127.0 nW | tt | 373 nW (stretch 123 nW) | extracted core, logic from the kit cells' SPICE |
+| DNL from a code-density ramp | 0.5 LSB | 0.14 LSB | ff (0.10 tt, 0.10 ss) | 0.36 LSB | model |
+| INL from a code-density ramp, stretch | 0.25 LSB | 0.15 LSB | ff (0.13 tt, 0.12 ss) | 0.10 LSB | model |
+| Model against transistors, codes of the eight inputs | 1 LSB | 0 LSB | tt, ss, ff | 1 LSB | model and transistors, extracted core |
 | Logic bench failures | 0 | 0 (468 conversions) | | | RTL around the model, Icarus |
 | Unknown outputs after reset | 0 | 0 | | | RTL, Icarus |
 | Routing violations | 0 | 0 | | | stock OpenROAD flow, sky130hd |
@@ -52,13 +52,14 @@ Every figure on this page, except where it names another command, comes from the
 | Worst hold slack, 5 % derate | 0 ns | 0.209 ns | fast Liberty | 0.209 ns | routed logic, OpenSTA |
 | Top-plate droop at ff, 1.1 V, 70 C, mean + 3 sigma of 30 seeds (the switch's own configuration) | 0.25 LSB | 0.0061 LSB | ff, 1.1 V | 0.244 LSB | extracted switch, the other leaves as schematics |
 | Wrong decisions with the top plate at vcm -/+ 0.12 V (ours) | 0 | 0 | tt, ss, ff | | extracted comparator |
-| Top-plate droop at ff, 1.1 V, 70 C, nominal draw (ours) | 0.25 LSB | 0.0065 LSB | ff, 1.1 V | 0.244 LSB | extracted leaves |
-| Top-plate capacitance besides the bottom plates (ours) | 250 fF | 232.7 fF | ff (230.9 tt, 229.8 ss) | 17.3 fF | extracted leaves |
-| Residue difference, model against transistors, 14 inputs (ours) | 0.1 LSB | 0.043 LSB | tt | 0.057 LSB | model and transistors, extracted leaves |
-| The same under mismatch, 3 seeds (ours) | 0.1 LSB | 0.047 LSB | tt, seed 1 | 0.053 LSB | model and transistors, extracted leaves |
-| Codes of the eight inputs under mismatch, 3 seeds (ours) | 1 LSB | 1 LSB | tt, every seed | 0 | model and transistors, extracted leaves |
+| Top-plate droop at ff, 1.1 V, 70 C, nominal draw (ours) | 0.25 LSB | 0.0061 LSB | ff, 1.1 V | 0.244 LSB | extracted core |
+| Top-plate capacitance besides the bottom plates (ours) | 250 fF | 235.5 fF | ff (233.7 tt, 232.5 ss) | 14.5 fF | extracted core |
+| Residue difference, model replaying the transistors' decisions, 14 inputs (ours) | 0.1 LSB | 0.045 LSB | tt | 0.055 LSB | model and transistors, extracted core |
+| The same under mismatch, 3 seeds (ours) | 0.1 LSB | 0.058 LSB | tt, seed 2 (0.036 seed 1, 0.044 seed 3) | 0.042 LSB | model and transistors, extracted core |
+| Codes of the eight inputs under mismatch, 3 seeds (ours) | 1 LSB | 1 LSB | tt, every seed | 0 | model and transistors, extracted core |
+| Largest difference of a digital net's coupling to top and to ref (ours, the core's configuration) | 0.1 fF | 0.0025 fF | strobe | 0.0975 fF | extracted core |
 
-Each drawn leaf's own configuration holds its row on its extraction alone, with the other leaves as schematics in the deck: comparator_resolve and the swing row (6.53 us at ss, no wrong decision), dc_codes_typical on the drawn bottom-plate switch (0 codes wrong), bias_startup on the drawn bias (0.091 ms at ss) and the droop on the drawn array (0.0024 LSB at ff).
+Each drawn leaf's own configuration holds its row on its extraction alone, with the other leaves as schematics in the deck: comparator_resolve and the swing row (6.61 us at ss, no wrong decision), dc_codes_typical on the drawn bottom-plate switch (0 codes wrong), bias_startup on the drawn bias (0.091 ms at ss) and the droop on the drawn array (0.0024 LSB at ff). The core's configuration holds dc_codes_typical on the extracted core (0 codes wrong) and the coupling row.
 
 The rows marked "ours" are not in the specification. They hold what the specification's rows rest on:
 
@@ -66,25 +67,25 @@ The rows marked "ours" are not in the specification. They hold what the specific
 - The swing row checks the comparator's decisions with the top plate 0.12 V either side of ref, beyond the largest excursion of the MSB trial (about 0.115 V).
 - The droop row at 1.1 V holds the specification's droop limit at the lowest supply, where the off top-plate switch leaks most, at the nominal draw. The switch's own configuration judges the same case under 30 mismatch seeds.
 - The codes row under mismatch compares the noisy model with the transistors. Each seed's offset puts some code centre within a few tenths of an LSB of a transition, where the model's noise moves the code by one, so the row sits at its bound. The noiseless model and the transistors agree at all 14 inputs in every seed.
-- The residue rows compare top - ref before each strobe on transistors and in the model, within 8 LSB of the decision, over 14 inputs, at nominal and on three mismatch seeds. The bound of 0.1 LSB sits above the transistors' own solver error, kickback and injection (about 0.004 LSB each) and the model's constant top-plate parasitic (up to 0.05 LSB near the decision), and below the 0.14 LSB that an MSB weight 0.2 unit off leaves.
+- The residue rows compare top - ref before each strobe on transistors and in the model, within 8 LSB of the decision, over 14 inputs, at nominal and on three mismatch seeds. The model replays the transistors' decisions, so both sides try the same pattern at every strobe. The bound of 0.1 LSB sits above the transistors' own solver error, kickback and injection (about 0.004 LSB each) and the model's constant top-plate parasitic (up to 0.05 LSB near the decision), and below the 0.14 LSB that an MSB weight 0.2 unit off leaves.
 
 No Liberty below 1.28 V ships for sky130_fd_sc_hd, so the slow timing corner is ss at 1.28 V and -40 C, the lowest that does. The fast one is ff at 1.95 V and -40 C.
 
 ## Offset under mismatch
 
-The comparator's offset moves every code by the same amount, so it shows as an offset error of the whole ADC and mean removal takes it out of the error rows. The ADC's own offset error, the mean of code less expected code over the eight inputs of adc_dc, reads as follows under the five mismatch seeds of each corner (transistors, extracted leaves):
+The comparator's offset moves every code by the same amount, so it shows as an offset error of the whole ADC and mean removal takes it out of the error rows. The ADC's own offset error, the mean of code less expected code over the eight inputs of adc_dc, reads as follows under the five mismatch seeds of each corner (transistors, extracted core):
 
 | Seed | tt | ss | ff | comp_offset at tt |
 |---|---|---|---|---|
-| 1 | 0 | 0 | 0 | +0.33 mV |
-| 2 | -1.0 LSB | -1.0 LSB | -1.0 LSB | -1.18 mV |
-| 3 | +1.0 LSB | +0.875 LSB | +1.0 LSB | +0.50 mV |
-| 4 | -1.0 LSB | -1.0 LSB | -1.0 LSB | -0.61 mV |
-| 5 | +1.0 LSB | +1.0 LSB | +1.0 LSB | +0.88 mV |
+| 1 | +0.875 LSB | +0.875 LSB | +1.0 LSB | +0.48 mV |
+| 2 | +1.0 LSB | +1.0 LSB | +1.0 LSB | +0.55 mV |
+| 3 | 0 | 0 | 0 | -0.25 mV |
+| 4 | -1.125 LSB | -1.0 LSB | -1.5 LSB | -1.29 mV |
+| 5 | 0 | 0 | 0 | -0.21 mV |
 
-In seed 3 at ss seven codes move by +1 and the one at 16.5 LSB stays, because the trip point puts that input within a small part of an LSB of its transition. The mean of the five seeds is 0 LSB and their sigma 1.0 LSB at tt.
+Where a figure is not a whole LSB, the trip point puts some inputs within a small part of an LSB of their transitions, so one or more codes move one step further than the others. The mean of the five seeds is +0.15 LSB and their sigma 0.85 LSB at tt. The core's flat extraction orders its devices otherwise than the hierarchical netlist of the release before, so each seed draws other values than it did there.
 
-The comparator_offset row searches the trip point at the MSB decision of a conversion, on the same adc_analog and therefore the same draws as adc_dc. Its 30 samples give a mean of +0.03 mV and a sigma of 1.06 mV. Nearly all of it is the input pair's threshold mismatch, as the design notes show. At the nominal draw the extracted comparator trips at +51 uV (top - ref), against +7 uV for its schematic.
+The comparator_offset row searches the trip point at the MSB decision of a conversion, on the same adc_analog and therefore the same draws as adc_dc. Its 30 samples give a mean of -0.33 mV and a sigma of 1.07 mV. Nearly all of it is the input pair's threshold mismatch, as the design notes show. At the nominal draw the extracted core's comparator trips at +5.1 uV (top - ref, model_linearity's characterisation at tt), against +6.9 uV for the schematic, within one search step of 11.7 uV.
 
 ## Droop under mismatch
 
@@ -93,14 +94,14 @@ The off top-plate switch leaks most at ff, 70 C and the lowest supply, where its
 | Case at ff, 70 C | droop_lsb | Run |
 |---|---|---|
 | 1.1 V, 30 mismatch seeds, extracted switch with the other leaves as schematics | mean 0.0030, sigma 0.0010, worst 0.0051 (seed 16), mean + 3 sigma 0.0061 | CI, tpswitch's top_plate_droop |
-| 1.1 V, nominal draw, every leaf extracted | 0.0065 (drifts -0.0065 / +0.0007 LSB) | CI, top_plate_droop_low_supply |
-| 1.3 V, nominal draw, every leaf extracted | 0.0033 (drifts -0.0033 / +0.0018 LSB) | CI, top_plate_droop |
+| 1.1 V, nominal draw, extracted core | 0.0061 (drifts -0.0061 / +0.0009 LSB) | CI, top_plate_droop_low_supply |
+| 1.3 V, nominal draw, extracted core | 0.0037 (drifts -0.0037 / +0.0016 LSB) | CI, top_plate_droop |
 
 The worst droop is about 40 times below the specification's 0.25 LSB. These figures lie within a few thousandths of an LSB of the deck's own solver error, so their order between cases means little. With the switch at its earlier sizes (both devices 0.42/0.35 um) the same 30 seeds read 0.275 LSB at mean + 3 sigma, in one run of the switch's configuration outside CI. The design notes give the sizes tried.
 
 ## Linearity and the model
 
-DNL and INL come from 20480 conversions of a ramp through the real-number model, from 2 LSB below zero to 2 LSB above full scale, at least 69 hits a code, with noise on. The model (`model/adc_model.sv`) converts with the same RTL as the transistors. At each trial it takes
+DNL and INL come from 20480 conversions of a ramp through the real-number model, from 2 LSB below zero to 2 LSB above full scale, at least 68 hits a code, with noise on. The model (`model/adc_model.sv`) converts with the same RTL as the transistors. At each trial it takes
 
     top - ref = (sum of w_k * v_bot_k - vin_sampled * sum of w_k) / (C_array + C_parasitic) + v_droop + v_ktc
 
@@ -109,23 +110,25 @@ and decides comp = 1 when top - ref plus the comparator's noise lies below the c
 | Parameter (model_linearity's characterisation) | tt | ss | ff |
 |---|---|---|---|
 | Array, sum of the nine weights | 2437.0 fF | 2947.5 fF | 1994.6 fF |
-| Top plate besides the bottom plates | 230.9 fF | 229.8 fF | 232.7 fF |
-| Trip point, top - ref | +51.1 uV | +44.3 uV | +57.1 uV |
-| Signed drifts at vin = 0 and 250 mV over the 1 ms hold | -0.0010 / +0.0022 LSB | +0.0001 / +0.0013 LSB | -0.0033 / +0.0018 LSB |
-| Droop rate | 0.013 /s | 0.005 /s | 0.021 /s |
+| Top plate besides the bottom plates | 233.7 fF | 232.5 fF | 235.5 fF |
+| Trip point, top - ref | +5.1 uV | +10.0 uV | +4.4 uV |
+| Signed drifts at vin = 0 and 250 mV over the 1 ms hold | -0.0011 / +0.0022 LSB | +0.0004 / +0.0013 LSB | -0.0037 / +0.0016 LSB |
+| Droop rate | 0.013 /s | 0.004 /s | 0.021 /s |
 | Comparator noise a decision (.noise estimate) | 95 uV rms | 89 uV rms | 107 uV rms |
 | kT/C of both arrays | 56 uV rms | 49 uV rms | 65 uV rms |
 
 The drifts lie near the solver's error at the deck's settings, so the droop term moves no code at these corners. The weights bench's 127/128 step error (below) is the DNL that the array itself leaves at code 127. The rest of the DNL shown comes from the noise of the record.
 
-model_match converts 14 inputs on transistors and in the model at every corner: the eight code centres, whose codes the model_agreement row compares, and inputs a quarter LSB either side of the 63/64, 127/128 and 191/192 carries. At tt it also compares top - ref before each of the 112 strobes, with the model's noise and kT/C off, in top-plate LSB taken from the transistors' own first-trial slope.
+model_match converts 14 inputs on transistors and in the model at every corner: the eight code centres, whose codes the model_agreement row compares, and inputs a quarter LSB either side of the 63/64, 127/128 and 191/192 carries. At tt it also compares top - ref before each of the 112 strobes, with the model's noise and kT/C off and the model replaying the transistors' decisions, in top-plate LSB taken from the transistors' own first-trial slope.
 
 | Figure (model_match at tt) | Nominal | Seeds 1 to 3 |
 |---|---|---|
-| residue_diff_lsb, strobes within 8 LSB of the decision | 0.043 LSB | 0.036 to 0.047 LSB |
+| residue_diff_lsb, strobes within 8 LSB of the decision | 0.045 LSB | 0.036 to 0.058 LSB |
 | The same over every strobe (printed, not judged) | 0.24 LSB | 0.23 to 0.24 LSB |
-| Codes, 14 inputs, model against transistors | equal | the noiseless model equal at all 14, the noisy model one code apart at one code centre in every seed |
-| top_ratio, weights deck against conversions | 0.9135 / 0.9113 | moves alike in both, within 2e-6 |
+| Codes, 14 inputs, model on its own decisions against transistors | equal | one code apart at two to four inputs in every seed, by the noisy or the noiseless model |
+| top_ratio, weights deck against conversions | 0.9125 / 0.9104 | moves alike in both, within 1e-5 |
+
+Under these three seeds the transistors' own decisions put the trip point within a bracket of 50 to 170 uV, or, in seed 1, at two values 26 uV apart in one conversion, so no single trip point fits every decision there. The noiseless model decides the other way where a residue falls between its trip point (comp_offset's) and the transistors' decisions, and the noisy model also where its noise reaches. The design notes trace it ("Model residues under mismatch on the extracted core").
 
 ## ENOB and end errors
 
@@ -140,14 +143,14 @@ Offset error and full-scale error follow the published design's definitions: the
 
 | Figure | tt | ss | ff | From |
 |---|---|---|---|---|
-| ENOB, 4096 samples | 7.79 bits | 7.81 bits | 7.74 bits | model |
-| SINAD, 4096 samples | 48.63 dB | 48.76 dB | 48.37 dB | model |
+| ENOB, 4096 samples | 7.78 bits | 7.80 bits | 7.74 bits | model |
+| SINAD, 4096 samples | 48.58 dB | 48.71 dB | 48.38 dB | model |
 | ENOB, 128 samples | 8.02 bits (SINAD 50.02 dB) | | | transistors, extracted core |
-| Offset error | -0.067 LSB | -0.067 LSB | -0.080 LSB | model |
-| Full-scale error | -0.098 LSB | -0.085 LSB | -0.110 LSB | model |
+| Offset error | -0.029 LSB | -0.042 LSB | -0.029 LSB | model |
+| Full-scale error | -0.060 LSB | -0.060 LSB | -0.060 LSB | model |
 | Missing codes, 20480 conversions | 0 | 0 | 0 | model |
 
-The model's figures come from `signoff sim signoff/lastbit.toml model_linearity --corner tt` (and ss, ff) on commit 7b9a45c, which runs the same bench as CI. Its DNL and INL there equal the CI run's. The sine adds about 3 s to each run.
+The model's figures come from model_linearity in the CI run, on the extracted core. The sine adds about 3 s to each run. Both end errors are placed to the ramp's step of 0.0127 LSB, and the full-scale error reads the same at every corner because the last transition falls on the same ramp step.
 
 The transistor figure comes from `make enob ENOB_JOBS=6` on commit b13b94f. It runs `signoff sim signoff/enob/sine.toml adc_sine --corner tt --at part=0,1,...,15 -j 6 --samples 0` and then the joining script, on the whole ADC with every analog block as transistors, namely the drawn core extracted flat with the wiring between its leaves, and the logic as RTL through d_cosim, as adc_dc does. It took 3 min 30 s with six runs at a time, each run about 70 s. All 16 runs saw track reach vdd and ready come 8 times, and printed their 8 codes. No run failed. The codes, in sampling order:
 
@@ -163,7 +166,7 @@ The transistor figure comes from `make enob ENOB_JOBS=6` on commit b13b94f. It r
 Notes on these figures:
 
 - The transistors are silent in transient, so their record holds quantisation and the converter's static errors only. 119 of the 128 codes equal an ideal quantiser's, and the 9 that differ by one belong to inputs within 0.05 LSB of a transition. The 8.02 bits lie within the 8.03 bits that an ideal quantiser reads on the same 128 samples, so a record of this length shows no loss that it can resolve.
-- The model adds the comparator's noise estimate and the kT/C of both arrays (0.123 LSB rms at tt, see Noise) to the 0.289 LSB rms of quantisation, which takes the ideal 7.91 bits down to the 7.79 read at tt.
+- The model adds the comparator's noise estimate and the kT/C of both arrays (0.123 LSB rms at tt, see Noise) to the 0.289 LSB rms of quantisation, which takes the ideal 7.91 bits down to the 7.78 read at tt.
 - Both end errors are at the nominal draw. Under mismatch the comparator's offset moves every code by up to one LSB (see Offset under mismatch), which adds to the offset error and the full-scale error alike.
 
 ## Beside the published design
@@ -172,17 +175,17 @@ lastbit carries the converter of "An Ultra-Low Power Charge Redistribution Succe
 
 | Figure | Published | lastbit | From (ours) |
 |---|---|---|---|
-| Offset error | -0.01626 LSB (Table VII) | -0.067 LSB tt, -0.067 LSB ss, -0.080 LSB ff | model |
-| Full-scale error | 0.664 LSB (Table VII) | -0.098 LSB tt, -0.085 LSB ss, -0.110 LSB ff | model |
+| Offset error | -0.01626 LSB (Table VII) | -0.029 LSB tt, -0.042 LSB ss, -0.029 LSB ff | model |
+| Full-scale error | 0.664 LSB (Table VII) | -0.060 LSB at every corner | model |
 | Missing codes | does not occur (Table VII) | 0 at every corner | model |
-| DNL and INL | below 0.038 and 0.218 LSB (Table VII) | 0.14 and 0.14 LSB (ff) | model |
-| ENOB, 4096-sample sine | not given | 7.79 bits tt, 7.81 bits ss, 7.74 bits ff | model |
+| DNL and INL | below 0.038 and 0.218 LSB (Table VII) | 0.14 and 0.15 LSB (ff) | model |
+| ENOB, 4096-sample sine | not given | 7.78 bits tt, 7.80 bits ss, 7.74 bits ff | model |
 | ENOB, 128-sample sine | not given | 8.02 bits tt | transistors, extracted core (`make enob`) |
-| Power | 250.44 nW (Table VII) | 126.8 nW tt | extracted leaves, logic as kit cells (CI run) |
-| Figure of merit, P / (2^ENOB fs) | 97.6 fJ a conversion step (Table VIII) | 491 fJ with the transistors' ENOB, 575 fJ with the model's, tt | power row and ENOB at tt |
-| Area | 6600 um2, 120 x 55 um (Table VIII, section 4) | | |
+| Power | 250.44 nW (Table VII) | 127.0 nW tt | extracted core, logic as kit cells (CI run) |
+| Figure of merit, P / (2^ENOB fs) | 97.6 fJ a conversion step (Table VIII) | 491 fJ with the transistors' ENOB, 579 fJ with the model's, tt | power row and ENOB at tt |
+| Area | 6600 um2, 120 x 55 um (Table VIII, section 4) | 40000 um2, 250.0 x 160.0 um, the analog core without the logic | `layout/adc_analog.tcl` |
 
-Our figure of merit takes the power row at tt and 1 kS/s: 126.8 nW / (2^8.01 x 1 kS/s) = 491 fJ, and 126.8 nW / (2^7.79 x 1 kS/s) = 575 fJ. Our area is given once adc_analog is drawn as one cell.
+Our figure of merit takes the power row at tt and 1 kS/s: 127.0 nW / (2^8.02 x 1 kS/s) = 491 fJ, and 127.0 nW / (2^7.78 x 1 kS/s) = 579 fJ. Our area is the analog core's alone, and the logic's standard cells come on top of it. Most of it is the two MIM arrays (14702 um2 together) and the bias (4135 um2, most of it its 24-strip resistor). The published design takes its 75 nA from a current source that it does not describe.
 
 The published figure of merit does not follow from the published power and resolution by the same formula. The paper gives no ENOB, so the formula takes its 8 bits: 250.44 nW / (2^8 x 1 kS/s) = 978 fJ, ten times the 97.6 fJ printed. Table VIII lists the sampling rate as 10 kS/s, against the 1 kS/s of Table VII and section 4, and at 10 kS/s the formula gives 97.8 fJ, which is still not 97.6 fJ. At 1 kS/s, 97.6 fJ would take an ENOB of 11.3 bits.
 
@@ -227,17 +230,17 @@ track couples to both plates alike through the switches' own gates, and every ot
 
 ## Drawn leaves
 
-Every leaf is drawn in Magic and checked in its own configuration, and the transistor rows simulate the five extractions (capacitance only).
+Every leaf is drawn in Magic and checked in its own configuration. The transistor rows simulate the leaves inside the extracted core, and a bench that places a leaf alone simulates that leaf's own extraction (capacitance only).
 
 | Leaf | DRC, KLayout deck and Magic's full rules | LVS (Magic and Netgen) | Area | Extracted wiring |
 |---|---|---|---|---|
 | capdac | no violation | 324 devices and 11 ports match | 7351 um2 | 665.7 fF |
-| comparator | no violation | 27 devices and 7 ports match | 1296 um2 | 137.3 fF |
+| comparator | no violation | 27 devices and 7 ports match | 1296 um2 | 139.5 fF |
 | tpswitch | no violation | 4 devices and 5 ports match | 40.5 um2 | 8.3 fF |
 | bpswitch | no violation | 22 devices and 7 ports match | 227.1 um2 | 50.1 fF |
 | bias | no violation | 38 devices and 3 ports match | 4135 um2 | 103.2 fF |
 
-The comparator's drains d1 and d2 extract to 8.85 and 8.87 fF and its latch nodes x1 and x2 to 12.64 fF each, and the drawn switch's top node holds 1.0 fF.
+The comparator's drains d1 and d2 extract to 8.85 and 8.87 fF and its latch nodes x1 and x2 to 13.05 and 13.04 fF, and the drawn switch's top node holds 1.0 fF.
 
 ## Capacitor array
 
@@ -257,11 +260,11 @@ Each bit's weight is taken through adc_analog on the extracted array, with vin s
 | w1 / w0 (terminating unit) | 1.003 / 1.003 | 1.003 / 1.003 | 1.004 / 1.004 |
 | Step error at 63/64 and 191/192 | -0.005 LSB | -0.004 LSB | -0.006 LSB |
 | Step error at 127/128 | -0.082 LSB | -0.068 LSB | -0.100 LSB |
-| Top-plate capacitance besides the bottom plates, comparator included | 230.9 fF | 229.8 fF | 232.7 fF |
+| Top-plate capacitance besides the bottom plates, comparator and routes included | 233.7 fF | 232.5 fF | 235.5 fF |
 | Of that, the array's own straps and wiring | 47.6 fF | 47.6 fF | 47.6 fF |
-| Share of each step that reaches the comparator (top_ratio) | 0.913 | 0.928 | 0.896 |
+| Share of each step that reaches the comparator (top_ratio) | 0.913 | 0.927 | 0.894 |
 
-Nearly all of the top-plate load outside the array is the comparator's input gate and its drawn input line (13.7 fF).
+Nearly all of the top-plate load outside the array is the comparator's input gate, its drawn input line (14.7 fF) and the core's route to the array's bar (about 2.3 fF).
 
 ## Conversion logic
 
@@ -271,7 +274,7 @@ The flow script (`syn/logic_flow.py`) runs the stock OpenROAD flow on sky130hd w
 
 ## Noise
 
-The transistors are silent in transient, so noise is an estimate. The comparator's input noise comes from `.noise` on the schematic comparator placed in adc_analog, with the other leaves extracted, and with the pair's and the tail's own contributions referred to the input by the gain from top - ref to the pair's drains. It is integrated over the time that the pair's current integrates on the latch nodes after the strobe. The model adds it at each decision and draws the kT/C of both arrays once a conversion.
+The transistors are silent in transient, so noise is an estimate. The comparator's input noise comes from `.noise` on the schematic core (spice/adc_analog.spice with the five schematic leaves), with the pair's and the tail's own contributions referred to the input by the gain from top - ref to the pair's drains. It is integrated over the time that the pair's current integrates on the latch nodes after the strobe. The model adds it at each decision and draws the kT/C of both arrays once a conversion.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
@@ -281,11 +284,11 @@ The transistors are silent in transient, so noise is an estimate. The comparator
 | kT/C of both arrays, once a conversion | 56 uV rms | 49 uV rms | 65 uV rms |
 | Both together, in top-plate LSB | 0.123 LSB rms | 0.112 LSB rms | 0.143 LSB rms |
 
-The variance is the density weighted by the integration window's sinc squared, from 1 Hz up, so the pair's flicker noise is in it. The noise terms name the pair's and tail's devices, which the extraction renames, so the estimate takes the schematic comparator. Wiring adds no noise, and the drawn latch nodes are heavier than the schematic's, which lengthens the integration and lowers the noise, so the estimate errs high.
+The variance is the density weighted by the integration window's sinc squared, from 1 Hz up, so the pair's flicker noise is in it. The noise terms name the pair's and tail's devices, which the flat extraction of the core renames, so the estimate takes the schematic core, whose mismatch draws are its own. Wiring adds no noise, and the drawn latch nodes are heavier than the schematic's, which lengthens the integration and lowers the noise, so the estimate errs high.
 
 ## Curves
 
-The plots are made by `doc/datasheet_plots.py` (`make datasheet`) from the run folders of the CI run named above. DNL and INL come from the model, the comparator's decisions from the extracted comparator with its inputs held on the extracted arrays and switches, the bias start-up from the extracted bias, and the conversion trace from the whole ADC on transistors with every leaf extracted (adc_dc at tt). The layout pictures are made by `doc/layout_plot.py` (`make layout-plots`).
+The plots are made by `doc/datasheet_plots.py` (`make datasheet`) from the run folders of the CI run named above. DNL and INL come from the model, the comparator's decisions from the extracted comparator with its inputs held on the extracted arrays and switches, the bias start-up from the extracted bias, and the conversion trace from the whole ADC on transistors with the core extracted (adc_dc at tt). The layout pictures are made by `doc/layout_plot.py` (`make layout-plots`).
 
 ![DNL and INL from the model](datasheet_linearity.png)
 

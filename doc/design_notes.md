@@ -462,7 +462,7 @@ The trip point at tt, one run each at the nominal draw:
 | Extracted | +0.0165 | `signoff sim signoff/lastbit.toml comp_offset --corner tt --samples 0 -j 1` |
 | Schematic | +0.0069 | the same with `--schematic` |
 
-The drawn comparator now trips within one search step (about 11.7 uV) of its schematic. The 9.6 uV that remain were not traced further. inn and inp still differ by 0.11 fF to t and 0.26 fF to vbn.
+These runs came before the core had its layout key, so lastbit simulated the five extracted leaves inside the hand-written adc_analog. The drawn comparator now trips within one search step (about 11.7 uV) of its schematic. The 9.6 uV that remain were not traced further. inn and inp still differ by 0.11 fF to t and 0.26 fF to vbn.
 
 Other figures on the extracted comparator:
 
