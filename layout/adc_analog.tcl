@@ -43,7 +43,6 @@ set comparator_pin(out) {3.0 21.0}
 set comparator_pin(vbn) {0.0 -6.0}
 set bias_vbn {0.0 2.8}
 set capdac_north 62.1      ;# outer edge of the top-plate bar
-set capdac_bar_west 8.38   ;# the bar's extent along the array
 set bus_centre {d -1.57 8 -2.21 6 -2.85 4 -3.49 2 -4.13 0 -4.77 1 -5.41 3 -6.05 5 -6.69 7 -7.33}
 set switch_bot_y 5.86
 set switch_vin {1.01 6.75}
@@ -175,7 +174,6 @@ lassign [ring 0.0] vss_west vss_east vss_south vss_north
 lassign [ring [expr {$ring_width + $ring_space}]] vdd_west vdd_east vdd_south vdd_north
 set vss_south_mid [expr {$vss_south + $ring_width / 2.0}]
 set vdd_south_mid [expr {$vdd_south + $ring_width / 2.0}]
-set vdd_north_mid [expr {$vdd_north - $ring_width / 2.0}]
 set vss_west_mid [expr {$vss_west + $ring_width / 2.0}]
 set vss_east_mid [expr {$vss_east - $ring_width / 2.0}]
 

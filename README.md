@@ -66,7 +66,7 @@ The datasheet (`doc/datasheet.md`) gives every row with its corner and margin, t
 | `make` | Netlists the five leaf schematics with xschem, draws the five leaves and the core with Magic, synthesises the logic with Yosys, writes its gate-level SPICE and compiles the RTL for d_cosim, all into `build/` |
 | `make layout` | Runs the six scripts in `layout/` in Magic, each writing `build/layout/CELL.gds` and printing its placement (the array's common-centroid map and bit centroids, the pair's strip nets and centroids, the core's size), and the core's LEF |
 | `make adc` | The main job: adc_dc at the typical corner, printing the eight codes and the error |
-| `make -j4 crossings` | Outside CI: bias_startup, comp_resolve, droop and adc_dc at the five crossings, logs in `build/crossings/` (about 9 minutes) |
+| `make -j4 crossings` | Outside CI: bias_startup, comp_resolve, droop and adc_dc at the five crossings, logs in `build/crossings/` (about 6 minutes) |
 | `make model-mismatch` | Outside CI: model_match at tt on mismatch seeds 1 to 5 (MISMATCH_SAMPLES), every sample's codes, residues and trip point in `build/mismatch/model_match.log` |
 | `make enob` | Outside CI: a coherent sine of 128 samples at tt on the whole ADC on transistors, in 16 runs of 8 conversions (ENOB_JOBS at a time, 8 by default), then ENOB, SINAD and the 128 codes from `scripts/sine_record.py`, all in `build/enob/adc_sine.log` (under 5 minutes with four at a time) |
 | `make logic-bench` | The self-checking logic bench and reset test around the model, in Icarus |
@@ -103,7 +103,7 @@ The datasheet (`doc/datasheet.md`) gives every row with its corner and margin, t
 | `model/` | The real-number model (`adc_model.sv`), its characterisation at a corner (`characterise.py`), the Icarus run that converts a list of inputs (`convert.py`), the reading of top - ref before each strobe (`residues.py`) and the ideal parameters of the logic bench (`ideal.params`) |
 | `scripts/` | `gates_to_spice.py`, which types the mapped netlist out as SPICE, `linearity.py`, which gives DNL, INL, missing codes and the end errors from a code-density record, `spectrum.py`, which gives SINAD and ENOB from a coherent sine record, `sine_record.py`, which joins the codes of the `make enob` runs, and `coupling.py`, which reads the coupling of every digital net to top and to ref from an extracted adc_analog |
 | `benches/` | Plain ngspice decks, one per bench, the command benches of the model (`model_linearity.py`, `model_match.py` with `model_codes.sv`) and the logic bench (`logic_bench.py` with `logic_bench.sv`) |
-| `signoff/` | The sign-off configurations (`lastbit.toml` for the ADC, and one for each drawn leaf: `capdac.toml`, `comparator.toml`, `tpswitch.toml`, `bpswitch.toml`, `bias.toml`), the locked limits and the open items. `crossings/corners.toml` adds the crossings and is run only by `make crossings`, and `enob/sine.toml` adds the adc_sine bench, run only by `make enob` |
+| `signoff/` | The sign-off configurations (`lastbit.toml` for the ADC, `adc_analog.toml` for the analog core, and one for each drawn leaf: `capdac.toml`, `comparator.toml`, `tpswitch.toml`, `bpswitch.toml`, `bias.toml`), the locked limits and the open items. `crossings/corners.toml` adds the crossings and is run only by `make crossings`, and `enob/sine.toml` adds the adc_sine bench, run only by `make enob` |
 | `tests/` | pytest tests, test inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `layout/` | One Magic script for each leaf (`capdac.tcl`, `comparator.tcl`, `tpswitch.tcl`, `bpswitch.tcl`, `bias.tcl`) and one for the core (`adc_analog.tcl`) |
 | `doc/` | The datasheet with its plots and `datasheet_plots.py`, which makes them, the design review, the design notes, the crossings, and the layout pictures with `layout_plot.py`, which makes them |
@@ -157,7 +157,7 @@ M1 sits in the middle of M2's eight copies in one row of identical 2/4 um finger
 
 ## CI
 
-The figures above come from one run of `.ci/run` in a clean clone beside the shared folder, with HOME unset and CI=true, on the 8-core machine of 2026-12-25, on commit df0d7d8. The commits after it change only the documents, the layout pictures, and the words of two rows' descriptions in `signoff/lastbit.toml`. The run took 19 min 44 s and exited 0. All seven configurations ended SIGNOFF PASS, and `signoff/pending` holds no open item. All eight planted faults were caught:
+The figures above come from one run of `.ci/run` in a clean clone beside the shared folder, with HOME unset and CI=true, on the 8-core machine of 2026-12-25, on commit df0d7d8. The commits after it change only the documents, the layout and datasheet pictures, the words of two rows' descriptions in `signoff/lastbit.toml`, and two unused settings dropped from `layout/adc_analog.tcl`, which left the drawn core the same shape for shape. The crossings were run on the same design after it (`doc/crossings.md`), and every row was met at every crossing. The run took 19 min 44 s and exited 0. All seven configurations ended SIGNOFF PASS, and `signoff/pending` holds no open item. All eight planted faults were caught:
 
 | Fault | Configuration | Caught by |
 |---|---|---|

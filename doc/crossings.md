@@ -97,3 +97,17 @@ What changed against the release 0.4 table:
 - Droop at ff, 1.1 V fell from 0.113 and 0.093 LSB to 0.0065 and 0.0047 LSB with the longer M2, and the top plate still settles within a few microvolts after track at every crossing, 1.8 uV at the slow corner.
 - The extracted comparator decides 9 to 11 % slower than the schematic with its estimated wire loads did, 6.53 us at the slow corner and 5.26 us with passives low, where the tail keeps its least headroom, 133 mV.
 - top_ratio fell by 0.003 to 0.005, because the drawn input line adds to the top plate.
+
+## Release 0.6 design
+
+The figures below come from `make -j4 crossings` on 2026-12-25 after the analog core was drawn as one macro, on the design of the clean-clone CI run that the README records. droop and adc_dc simulate the core extracted flat with the wiring between its leaves, and comp_resolve and bias_startup place their leaf alone, as in the sign-off configuration. The comparator's input lines are the symmetric ones of this release. The whole set took 5.8 minutes. Every row is met at every crossing.
+
+| Bench and figures | Limit | ss, 1.1 V, 0 C | ff, 1.1 V, 70 C | ss, 1.3 V, 70 C | ss, 1.1 V, 0 C, passives low | ff, 1.1 V, 70 C, passives high | Met |
+|---|---|---|---|---|---|---|---|
+| bias_startup, t_settle_ms | 2 ms | 0.091 | 0.081 | 0.066 | 0.088 | 0.078 | yes |
+| comp_resolve, t_resolve_us (tail_vds_low_mv / tail_vds_high_mv) | 40 us | 6.61 (141 / 241) | 3.88 (211 / 311) | 4.44 (186 / 285) | 5.30 (133 / 232) | 4.95 (221 / 321) | yes |
+| comp_resolve, swing_wrong | 0 | 0 | 0 | 0 | 0 | 0 | yes |
+| droop, droop_lsb (top_ratio) | 0.25 LSB | 0.0013 (0.927) | 0.0061 (0.894) | 0.0025 (0.927) | 0.0028 (0.894) | 0.0045 (0.927) | yes |
+| adc_dc, codes_wrong / error_lsb | 2 LSB error, exact codes at tt | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | yes |
+
+Against the release 0.5 table, the comparator with its symmetric input lines decides 0.4 to 1.2 % slower, and top_ratio fell by a further 0.001, because the core's routes add about 2.3 fF to the top plate. Droop moves by a few ten-thousandths of an LSB, within the deck's own solver error, and the codes read as before.

@@ -488,6 +488,7 @@ Figures on the core (`make layout`, then `signoff run signoff/adc_analog.toml`, 
 | adc_dc at tt on the extracted core | 0 codes wrong, 71 s a run |
 | power at tt on the extracted core | 127.03 nW, tail 74.67 nA, 8.1 min |
 | model_linearity at tt on the extracted core | dnl 0.105 LSB, inl 0.133 LSB, trip point +5.1 uV, top_ratio 0.91251 (0.91346 with the leaves in the hand-written core) |
+| model_match at tt on the extracted core, nominal and seeds 1 to 3 | model_residue 0.045 LSB, model_agreement 0 LSB, model_agreement_mismatch 1 LSB in each seed, model_residue_mismatch as the next note gives it |
 
 The trip point in a conversion on the extracted core (+5.1 uV) lies within one search step of the schematic's +6.9 uV, so the symmetric input lines hold with the core's routes added.
 
