@@ -27,7 +27,8 @@ class Linearity:
 
 
 # RECORD CHECKS
-def histogram(codes, bits=BITS, min_hits=MIN_HITS):
+def check_codes(codes, bits=BITS):
+    """The record as an array, if it is a non-empty list of integer codes within range."""
     codes = np.asarray(codes)
     top = 2**bits - 1
     if codes.ndim != 1:
@@ -39,6 +40,12 @@ def histogram(codes, bits=BITS, min_hits=MIN_HITS):
     outside = codes[(codes < 0) | (codes > top)]
     if outside.size:
         raise RecordError(f"{outside.size} codes lie outside 0 to {top}, the first is {outside[0]}")
+    return codes
+
+
+def histogram(codes, bits=BITS, min_hits=MIN_HITS):
+    codes = check_codes(codes, bits)
+    top = 2**bits - 1
 
     hits = np.bincount(codes.astype(np.int64), minlength=top + 1)
     missing_ends = [str(code) for code in (0, top) if hits[code] == 0]

@@ -6,7 +6,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from linearity import RecordError, read_record
+from linearity import RecordError, check_codes, read_record
 
 BITS = 8
 MIN_SAMPLES = 64
@@ -24,21 +24,11 @@ class Spectrum:
 
 # RECORD CHECKS
 def check_record(codes, cycles, samples, bits):
-    codes = np.asarray(codes)
-    top = 2**bits - 1
-    if codes.ndim != 1:
-        raise RecordError(f"record must be one code a conversion, not an array of shape {codes.shape}")
-    if codes.size == 0:
-        raise RecordError("record is empty")
-    if codes.dtype.kind not in "iu":
-        raise RecordError(f"codes must be integers, not {codes.dtype}")
+    codes = check_codes(codes, bits)
     if samples is not None and codes.size != samples:
         raise RecordError(f"record holds {codes.size} codes, not the {samples} expected")
     if codes.size < MIN_SAMPLES:
         raise RecordError(f"record holds {codes.size} codes, fewer than the {MIN_SAMPLES} needed")
-    outside = codes[(codes < 0) | (codes > top)]
-    if outside.size:
-        raise RecordError(f"{outside.size} codes lie outside 0 to {top}, the first is {outside[0]}")
     if not 0 < cycles < codes.size / 2 or math.gcd(cycles, codes.size) != 1:
         raise RecordError(f"{cycles} cycles in {codes.size} samples is not coherent, the two must be coprime")
     return codes.astype(np.float64)

@@ -502,3 +502,16 @@ model_match at tt on the extracted core (`signoff sim signoff/lastbit.toml model
 - Seed 3: the model's trip point (-0.250 mV) lies 9 uV below the bracket of the transistors' decisions, and at 192.25 LSB the two took other patterns from the third strobe on.
 
 On the strobes before the first decision that differed, the residues agreed within 0.036 to 0.058 LSB in every seed. The residue difference was therefore measuring the comparator's trip point at a knife-edge, which the code comparison already judges, and not the array or its charge. Fix: the model replays the transistors' decisions (`+decisions=FILE` in the model, `decisions=` in `convert()`), so both sides try the same pattern at every strobe, and the row compares every strobe within 8 LSB of the decision. The same runs' transistor residues against the replayed model give 0.045 LSB at the nominal draw and 0.036, 0.058 and 0.044 LSB under seeds 1 to 3. Codes of the model on its own decisions are still compared by the agreement rows, and the figure on the model's own decisions before the first difference is still printed (residue_diff_same_trials_lsb).
+
+`make model-mismatch MISMATCH_SAMPLES=5 MISMATCH_JOBS=5` then ran model_match at tt on seeds 1 to 5 of the extracted core with the replay, outside CI, in 7.7 minutes. Every row was met in every seed:
+
+| Seed | Model's trip point (comp_offset) | Trip point from the transistors' decisions | residue_diff_lsb | Codes, transistors against the noiseless model |
+|---|---|---|---|---|
+| none | +0.005 mV | -0.203 to +0.187 mV | 0.045 | equal at all 14 inputs |
+| 1 | +0.476 mV | none fits: kept at +0.485, cleared at +0.459 mV | 0.036 | one code apart at 16.5 and 85.5 LSB |
+| 2 | +0.549 mV | +0.443 to +0.612 mV | 0.058 | equal |
+| 3 | -0.250 mV | -0.241 to -0.191 mV | 0.044 | one code apart at 192.25 LSB |
+| 4 | -1.290 mV | none fits: kept at -1.284, cleared at -1.305 mV | 0.045 | one code apart at 85.5 LSB |
+| 5 | -0.212 mV | -0.227 to -0.206 mV | 0.040 | equal |
+
+model_agreement_mismatch read 0 or 1 code, with noise on in the model. In two of the five seeds the transistors' own decisions differ by 20 to 26 uV in where they put the trip point, so the comparator's trip point in a conversion depends on the cycle by about 0.03 LSB, which the model's single trip point cannot follow. We have not traced that dependence to a device.
