@@ -10,9 +10,10 @@ CASES = ROOT / "tests" / "cases"
 SCRIPT = ROOT / "scripts" / "linearity.py"
 
 sys.path.insert(0, str(ROOT / "scripts"))
+sys.path.insert(0, str(ROOT / "tests"))
 from linearity import RecordError, code_density, dnl_bound, end_errors, missing_codes  # noqa: E402
+from quantizers import IDEAL_WEIGHTS, sar  # noqa: E402
 
-IDEAL_WEIGHTS = [2**bit for bit in range(8)]
 IDEAL_TRANSITIONS = np.arange(1.0, 256.0)
 
 
@@ -23,18 +24,6 @@ def ramp(step, start=-1.0, stop=257.0):
 
 def flash(vin, transitions):
     return np.searchsorted(transitions, vin, side="right")
-
-
-def sar(vin, weights):
-    # weights[bit] is what the DAC adds when that bit is tried, so a swapped pair of bit lines is a swapped pair here
-    code = np.zeros(vin.shape, dtype=np.int64)
-    level = np.zeros(vin.shape)
-    for bit in range(7, -1, -1):
-        trial = level + weights[bit]
-        kept = vin >= trial
-        level = np.where(kept, trial, level)
-        code |= kept.astype(np.int64) << bit
-    return code
 
 
 def expected(transitions):

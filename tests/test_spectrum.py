@@ -10,28 +10,17 @@ SCRIPT = ROOT / "scripts" / "spectrum.py"
 GATHER = ROOT / "scripts" / "sine_record.py"
 
 sys.path.insert(0, str(ROOT / "scripts"))
+sys.path.insert(0, str(ROOT / "tests"))
 from sine_record import gather  # noqa: E402
 from spectrum import RecordError, sinad, sine_levels  # noqa: E402
+from quantizers import IDEAL_WEIGHTS, sar  # noqa: E402
 
-IDEAL_WEIGHTS = [2**bit for bit in range(8)]
 RECORDS = [(4096, 397), (1024, 101), (128, 13)]
 
 
 # QUANTIZERS
 def quantise(levels, bits=8):
     return np.clip(np.floor(levels / 2 ** (8 - bits)), 0, 2**bits - 1).astype(np.int64)
-
-
-def sar(levels, weights):
-    # weights[bit] is what the DAC adds when that bit is tried, and the code is read with the nominal weights
-    code = np.zeros(levels.shape, dtype=np.int64)
-    level = np.zeros(levels.shape)
-    for bit in range(7, -1, -1):
-        trial = level + weights[bit]
-        kept = levels >= trial
-        level = np.where(kept, trial, level)
-        code |= kept.astype(np.int64) << bit
-    return code
 
 
 def record(samples=4096, cycles=397, amplitude=122.0):
