@@ -157,7 +157,7 @@ M1 sits in the middle of M2's eight copies in one row of identical 2/4 um finger
 
 ## CI
 
-The figures above come from one run of `.ci/run` in a clean clone beside the shared folder, with HOME unset and CI=true, on the 8-core machine of 2026-12-25, on commit d5b8312. The commits after it change only the documents. An earlier clean-clone run on df0d7d8, before the last mends to the documents, the two residue rows' descriptions, the core script's unused settings and the record checks of the linearity and spectrum scripts, printed the same figure for every row. The crossings were run on the design of d5b8312 (`doc/crossings.md`), and every row was met at every crossing. The run took 19 min 47 s and exited 0. All seven configurations ended SIGNOFF PASS, and `signoff/pending` holds no open item. All eight planted faults were caught:
+The figures above come from one run of `.ci/run` in a clean clone beside the shared folder, with HOME unset and CI=true, on the 8-core machine of 2026-12-25, on commit ffbaf74. The commits after it change only the documents. Two earlier clean-clone runs, on df0d7d8 and d5b8312, before the last mends to the documents, the two residue rows' descriptions, the core script's unused settings, the record checks of the linearity and spectrum scripts and the tests' shared quantiser, printed the same figure for every row. The crossings were run on the same design (`doc/crossings.md`), and every row was met at every crossing. The run took 19 min 25 s and exited 0. All seven configurations ended SIGNOFF PASS, and `signoff/pending` holds no open item. All eight planted faults were caught:
 
 | Fault | Configuration | Caught by |
 |---|---|---|
@@ -172,28 +172,28 @@ The figures above come from one run of `.ci/run` in a clean clone beside the sha
 
 ### Budget
 
-Each run takes one core. signoff starts the runs in the order of the rows, with power first, eight at a time, and runs the faults after the rows. The configurations run one after another, in the order of their file names. The times come from the CI run on d5b8312. Each run is timed from the first to the last file written in its run folder, links left out, and each configuration from the first to the last file written in its own folder.
+Each run takes one core. signoff starts the runs in the order of the rows, with power first, eight at a time, and runs the faults after the rows. The configurations run one after another, in the order of their file names. The times come from the CI run on ffbaf74. Each run is timed from the first to the last file written in its run folder, links left out, and each configuration from the first to the last file written in its own folder.
 
 | Run | Runs | Minutes a run | Core-minutes |
 |---|---|---|---|
 | Build and pytest | | | 0.2 min wall |
 | **`signoff/adc_analog.toml`** (DRC, LVS, extraction, LEF, adc_dc at tt, coupling, two layout faults) | 2 | 1.1 | 1.2 min wall |
 | **`signoff/bias.toml`** (DRC, LVS, extraction, bias_startup at three corners, bias fault) | 6 | under 0.05 | 0.1 min wall |
-| **`signoff/bpswitch.toml`** (adc_dc at tt) | 1 | 1.0 | 1.0 min wall |
+| **`signoff/bpswitch.toml`** (adc_dc at tt) | 1 | 1.1 | 1.1 min wall |
 | **`signoff/capdac.toml`** (droop at ff, layout fault) | 1 | 0.6 | 0.6 min wall |
 | **`signoff/comparator.toml`** (comp_resolve at three corners, layout fault) | 6 | 0.1 | 0.2 min wall |
-| power, tt | 1 | 8.7 | 8.7 |
-| adc_dc, tt, ss and ff, and 5 seeds at each | 18 | 1.1 to 1.3 | 21.4 |
-| model_match, tt, ss and ff, and 3 seeds at tt | 6 | 3.6 to 4.0 | 22.6 |
-| comp_offset, 30 seeds at tt | 30 | 0.25 to 0.40 | 8.9 |
-| model_linearity, tt, ss and ff | 3 | 1.9 to 2.2 | 6.1 |
+| power, tt | 1 | 7.8 | 7.8 |
+| adc_dc, tt, ss and ff, and 5 seeds at each | 18 | 1.1 to 1.2 | 20.1 |
+| model_match, tt, ss and ff, and 3 seeds at tt | 6 | 3.4 to 3.9 | 21.4 |
+| comp_offset, 30 seeds at tt | 30 | 0.24 to 0.38 | 8.8 |
+| model_linearity, tt, ss and ff | 3 | 1.8 to 2.2 | 5.9 |
 | droop, ff at 1.3 and 1.1 V | 2 | 0.7 | 1.3 |
 | logic_flow | 1 | 1.1 | 1.1 |
 | weights, comp_resolve and bias_startup at three corners, logic_bench | 10 | under 0.2 | 0.8 |
-| **`signoff/lastbit.toml`, rows** | 71 | | 70.9 core-minutes, 10.4 min wall |
+| **`signoff/lastbit.toml`, rows** | 71 | | 67.2 core-minutes, 9.9 min wall |
 | lastbit faults: model_parasitic_array_only (model_match at tt), dac_bit_swap (the core redrawn, then model_linearity at three corners), logic_polarity (logic_bench) | 5 | 0.01 to 3.8 | 3.8 min wall |
-| **`signoff/lastbit.toml`, whole** | | | 14.2 min wall |
-| **`signoff/tpswitch.toml`** (droop at ff, 1.1 V, 30 seeds) | 30 | 0.52 to 0.57 | 16.2 core-minutes, 2.2 min wall |
-| **Whole run** | | | 19 min 47 s |
+| **`signoff/lastbit.toml`, whole** | | | 13.7 min wall |
+| **`signoff/tpswitch.toml`** (droop at ff, 1.1 V, 30 seeds) | 30 | 0.51 to 0.62 | 16.8 core-minutes, 2.3 min wall |
+| **Whole run** | | | 19 min 25 s |
 
-With the core extracted flat, an adc_dc run took 1.2 minutes, a model_match run 3.8 and the power run 8.7, against 1.4, 4.2 and 10.8 with the five leaves inside the hand-written adc_analog in the run before. Before the core's layout key landed, one adc_dc run at tt on it took 71 s and one power run 8.1 minutes beside other simulations. In lastbit the power bench ended about 9 minutes in and the other rows 10.4 minutes in, so the rows set its wall time. At these core-minutes, a 2-core machine would take about 55 minutes.
+With the core extracted flat, an adc_dc run took 1.1 minutes, a model_match run 3.6 and the power run 7.8, against 1.4, 4.2 and 10.8 with the five leaves inside the hand-written adc_analog in the run before. Before the core's layout key landed, one adc_dc run at tt on it took 71 s and one power run 8.1 minutes beside other simulations. In lastbit the power bench ended about 8 minutes in and the other rows 9.9 minutes in, so the rows set its wall time. At these core-minutes, a 2-core machine would take about 55 minutes.
